@@ -1,0 +1,154 @@
+.. ============================================================================
+.. design_review.rst     plan review findings and what covers them
+.. ============================================================================
+
+UNAMUX design review
+====================
+
+1 Findings on the plan
+----------------------
+
+The plan was reviewed before design work by reading and hand calculation.
+Each finding below is listed with the change it caused and the test or run
+that covers it now. Where the covering part is not built yet, the entry
+names it and the item stands in the pending list of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - gmb was taken as 0.3 gm. The tables over VBS give gmb/gm of 0.16 to
+       0.21 for sg13_lv_pmos at 27 C over the input range (0.18 at the
+       calibration point), so every input-referred figure is referred
+       through gm/gmb of 5 to 6, not 3.3.
+     - fatal
+     - Sized from gmb/ID. The plan's own correction to 0.12 to 0.15 was
+       itself low, and the tables replace it.
+     - tools/gmid.py tables and their summary (``make gmid``), the
+       offset_dc bench (pre-trim offset and trim cover), the noise bench
+   * - R2
+     - No power-on reset: with EN tied high while VDD ramps no flop is
+       reset, and with CLK stopped after READY, EN low never reaches the
+       logic.
+     - fatal
+     - Asynchronous reset from EN low or POR, released through a two-stage
+       synchroniser; READY and the switch enables clear at once.
+     - logic bench (Icarus run from unknown state with EN high, and EN
+       pulsed low with the clock stopped); a channel run with EN tied to a
+       ramping VDD is pending
+   * - R3
+     - A DC-coupled comparator moved the decision threshold by
+       (abs(Vin - VMID) + Vos)/A, 0.6 to 0.7 mV at the ends of the range.
+     - serious
+     - OUT reaches the comparator through C_AC, reset to VMID in phase A.
+       The reference input samples VMID through a matched switch onto its
+       own capacitor, because VMID itself is pulled by the phase-A swing.
+     - comp bench; calibrations at 0.25 and 0.9 V are pending
+   * - R4
+     - A temperature-flat DAC current loses a quarter of its weight against
+       gmb from -20 to 105 C.
+     - serious
+     - The DAC unit current is a flat voltage across rhigh, following 1/R
+       like gmb.
+     - trim_cover at three corners (offset_dc bench); the drift figure of
+       the model is pending
+   * - R5
+     - Seven decisions against a fixed threshold leave up to one LSB.
+     - serious
+     - A half-LSB cell is on only while comparing.
+     - offset_cal; dac block bench (DNL)
+   * - R6
+     - S_FB opening and S_SHORT closing on one edge left INN floating.
+     - serious
+     - Make before break: S_SHORT closes half a cycle before S_FB opens,
+       and opens after the strobe, half a cycle before S_FB closes again.
+     - the logic's switch outputs are the AND of a rising-edge and a
+       falling-edge register; the order of the edges is checked by the
+       logic's self-checking bench, which is pending
+   * - R7
+     - reference_start could pass with a dead reference (two leakage
+       currents give 1.00).
+     - serious
+     - refstart seeds its operating point at the on-state with .nodeset,
+       prints that current, and prints no ratio below half the expected
+       current; a second .op from the zero state shows the start-up.
+     - refstart bench at both ramps; a planted fault that removes the
+       start-up branch is pending
+   * - R8
+     - The phase-margin worst case lay outside its bench.
+     - serious
+     - The loop bench sweeps the input at 0.25, 0.6 and 0.9 V and prints
+       the worst margin.
+     - loop bench at 1 and 3 pF, every corner
+   * - R9
+     - The slew budget used the falling edge.
+     - minor
+     - Rising slew is budgeted as I2/(CL + Cc) at ss_cold.
+     - settle bench at ss_cold
+   * - R10
+     - A binary DAC at 0.5 LSB DNL needs 3200 um2 of unit gate.
+     - minor
+     - Not adopted, because a binary DAC is required. DNL is held at 0.7
+       LSB at 3 sigma with 15 um2 units.
+     - dac block bench
+
+2 Cases from a second review
+----------------------------
+
+A second reading of the plan raised four cases. Each was checked against
+the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Three cycles a bit leave phase A 1 us to bring OUT back from the rail
+       that the previous trial left. At ss_cold with 2 pF the second stage
+       is still recovering when S_FB opens, so a bit can be decided by the
+       recovery and not by the residual offset.
+     - serious
+     - Four cycles a bit: S_FB closes on a rising edge and phase A lasts
+       2 us before S_SHORT closes; S_FB opens half a cycle later, phase B
+       lasts 1 us to the strobe, and S_SHORT opens on the strobe edge. The
+       start-up wait is 2 cycles, so READY comes 35.5 us after the reset
+       is released.
+     - phase_a bench (recovery from VSS and VDD within 2 us) at every
+       corner; ready figure of the channel bench
+   * - S2
+     - A POR that watches only the reference current releases while VDDIO
+       (or a slowly ramping VDD) is still too low for the switches or the
+       OTA, and the calibration stores an arbitrary code.
+     - serious
+     - POR is released only when the reference current is up and
+       detectors show VDD and VDDIO high enough.
+     - por bench (VDD and VDDIO ramps of 1 and 100 us, both orders); the
+       channel run with EN tied to the ramping supplies is pending
+   * - S3
+     - A channel outside 0.25 to 0.9 V during calibration gives an
+       arbitrary trim, and READY still rises.
+     - serious
+     - The selected channel must stay within 0.25 to 0.9 V from EN to
+       READY, and EN must be pulsed again if it did not. This is stated in
+       the port table of the README and will be in the datasheet.
+     - no run; the rule is documented
+   * - S4
+     - With SEL changed during calibration, READY rose while OUT was still
+       on the old channel.
+     - serious
+     - The live SEL is applied from the start of the final step, so OUT
+       settles on it before READY rises. A SEL change after READY needs
+       the settling time of the settle row.
+     - logic reset run (sequence); a channel run that changes SEL during
+       calibration is pending

@@ -1,0 +1,439 @@
+# ============================================================================
+# test_measure.py     bench figures on waveforms with known answers
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+
+VDD = 1.2
+LEVELS = [0.25, 0.343, 0.436, 0.529, 0.6, 0.693, 0.786, 0.9]
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return path
+
+
+def channel_run(errors_mv, enable=2e-6, ready=38e-6, settle=1.5e-6, order=(4, 0, 1, 2, 3, 5, 6, 7, 4)):
+    """EN, READY, SEL and OUT of a channel run, with a known error in every slot after READY."""
+    time = np.linspace(0, 92e-6, 18401)
+    columns = {"time": time}
+    columns["v(en)"] = np.where(time > enable, VDD, 0.0)
+    columns["v(ready)"] = np.where(time > ready, VDD, 0.0)
+    starts = [0.0, 44e-6] + [44e-6 + 6e-6 * index for index in range(1, len(order) - 1)]
+    code = np.zeros_like(time, dtype=int)
+    out = np.zeros_like(time)
+    for slot, (channel, start) in enumerate(zip(order, starts)):
+        stop = starts[slot + 1] if slot + 1 < len(starts) else time[-1] + 1
+        window = (time >= start) & (time < stop)
+        code[window] = channel
+        target = LEVELS[channel] + (errors_mv[slot - 1] * 1e-3 if slot else 0.0)
+        begin = enable if slot == 0 else start
+        out[window] = target - 0.3 * np.exp(-(time[window] - begin) / (settle / math.log(300)))
+    for bit in range(3):
+        columns[f"v(sel{bit})"] = np.where((code >> bit) & 1, VDD, 0.0)
+    columns["v(out)"] = out
+    for channel, level in enumerate(LEVELS):
+        columns[f"v(src{channel})"] = np.full_like(time, level)
+    columns["i(vdd)"] = np.full_like(time, -12.5e-6)
+    return columns
+
+
+ERRORS = [0.4, -0.7, 1.1, 0.2, -2.3, 0.9, 0.1, 0.5]
+
+
+def test_channel_known_answer(tmp_path):
+    figures = measure.channel_figures(measure.read_wrdata(write(tmp_path / "c.dat", channel_run(ERRORS)), ()), VDD)
+    assert figures["error_mv"] == pytest.approx(2.3, abs=0.01)
+    assert figures["worst_slot"] == 5
+    assert figures["ready_us"] == pytest.approx(36.0, abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(12.5, rel=1e-3)
+
+
+def test_ready_waits_for_output(tmp_path):
+    run = channel_run(ERRORS, ready=3e-6, settle=6e-6)
+    figures = measure.channel_figures(measure.read_wrdata(write(tmp_path / "c.dat", run), ()), VDD)
+    assert figures["ready_us"] == pytest.approx(6.0, abs=0.05)
+
+
+@pytest.mark.parametrize("errors", [[2.3, -0.4, 0, 0, 0, 0, 0, 0.1], [0.1, 0, 0, 0, 0, 0, -0.4, -2.3]])
+def test_worst_in_both_orders(tmp_path, errors):
+    figures = measure.channel_figures(measure.read_wrdata(write(tmp_path / "c.dat", channel_run(errors)), ()), VDD)
+    assert figures["error_mv"] == pytest.approx(2.3, abs=0.01)
+
+
+def test_worst_picks_magnitude():
+    assert measure.worst({"a": 0.5, "b": -2.0}) == ("b", 2.0)
+    assert measure.worst({"b": -2.0, "a": 0.5}) == ("b", 2.0)
+    assert measure.worst({"a": 3.0, "b": -2.0}) == ("a", 3.0)
+
+
+def test_crossing_direction():
+    time = np.linspace(0, 4, 401)
+    value = np.where((time > 1) & (time < 3), 1.0, 0.0)
+    assert measure.first_crossing(time, value, 0.5) == pytest.approx(1.005, abs=0.01)
+    assert measure.first_crossing(time, value, 0.5, rising=False) == pytest.approx(3.005, abs=0.01)
+
+
+def test_settle_time_known_answer():
+    time = np.linspace(0, 10, 10001)
+    value = 1 - np.exp(-time)
+    assert measure.settle_time(time, value, 1.0, 1e-3, 0, 10) == pytest.approx(math.log(1e3), abs=1e-3)
+
+
+def test_settle_never_fails():
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.sin(time), 0.0, 1e-3, 0, 10)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "none.dat", ())
+
+
+def test_truncated_row_fails(tmp_path):
+    path = write(tmp_path / "c.dat", channel_run(ERRORS))
+    text = path.read_text()
+    path.write_text(text[: len(text) - 40])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ())
+
+
+def test_garbled_value_fails(tmp_path):
+    path = write(tmp_path / "c.dat", channel_run(ERRORS))
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ())
+
+
+def test_missing_column_fails(tmp_path):
+    run = channel_run(ERRORS)
+    del run["i(vdd)"]
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(write(tmp_path / "c.dat", run), measure.BENCHES["channel"][1])
+
+
+def test_run_cut_before_all_slots_fails(tmp_path):
+    run = channel_run(ERRORS)
+    keep = run["time"] < 70e-6
+    run = {name: column[keep] for name, column in run.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.channel_figures(measure.read_wrdata(write(tmp_path / "c.dat", run), ()), VDD)
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    write(tmp_path / "channel.dat", channel_run(ERRORS))
+    assert measure.main(["channel", str(tmp_path), "--vdd", "1.2"]) == 0
+    printed = capsys.readouterr().out
+    assert "error_mv = 2.3" in printed
+
+
+def test_command_line_fails_on_bad_input(tmp_path):
+    assert measure.main(["channel", str(tmp_path / "absent"), "--vdd", "1.2"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# DC and operating-point benches
+# ----------------------------------------------------------------------------
+
+def op_rows(path, label, rows):
+    """An appendwrite file: the header repeated before every operating point."""
+    names = ["scale", label, "v(out)", "v(src)"]
+    with open(path, "w") as handle:
+        for row in rows:
+            handle.write(" ".join(names) + "\n")
+            handle.write(" ".join(f"{value:.12e}" for value in (0.0, *row)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [(64, 0, 127), (127, 64, 0)])
+def test_offset_dc_known_answer(tmp_path, order):
+    offsets = {64: 0.0021, 0: -0.0159, 127: 0.0201}
+    path = op_rows(tmp_path / "o.dat", "trial", [(code, 0.6 + offsets[code], 0.6) for code in order])
+    figures = measure.offset_dc_figures(measure.read_wrdata(path, ("trial",), "op"), VDD)
+    assert figures["pretrim_mv"] == pytest.approx(2.1, abs=1e-6)
+    assert figures["half_range_mv"] == pytest.approx(18.0, abs=1e-6)
+    assert figures["trim_share"] == pytest.approx(2.1 / 18.0, rel=1e-6)
+
+
+def test_offset_dc_wrong_trim_direction_fails(tmp_path):
+    path = op_rows(tmp_path / "o.dat", "trial", [(64, 0.6, 0.6), (0, 0.618, 0.6), (127, 0.582, 0.6)])
+    with pytest.raises(measure.MeasureError, match="wrong way"):
+        measure.offset_dc_figures(measure.read_wrdata(path, ("trial",), "op"), VDD)
+
+
+def test_offset_dc_missing_code_fails(tmp_path):
+    path = op_rows(tmp_path / "o.dat", "trial", [(64, 0.6, 0.6), (0, 0.582, 0.6)])
+    with pytest.raises(measure.MeasureError):
+        measure.offset_dc_figures(measure.read_wrdata(path, ("trial",), "op"), VDD)
+
+
+def sweep(path, source, out):
+    write(path, {"v-sweep": source, "v(src)": source, "v(out)": out})
+    return path
+
+
+def test_gain_known_answer(tmp_path):
+    source = np.linspace(0.25, 0.9, 14)
+    out = 0.6 + 0.002 + (source - 0.6) * 0.995
+    figures = measure.gain_figures(measure.read_wrdata(sweep(tmp_path / "g.dat", source, out), (), "dc"), VDD)
+    assert figures["error_pct"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["endpoint_pct"] == pytest.approx(-0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("bend", [+1, -1])
+def test_gain_worst_either_end(tmp_path, bend):
+    source = np.linspace(0.25, 0.9, 14)
+    side = source < 0.6 if bend > 0 else source > 0.6
+    out = source + np.where(side, (source - 0.6) * 0.008, (source - 0.6) * 0.002)
+    figures = measure.gain_figures(measure.read_wrdata(sweep(tmp_path / "g.dat", source, out), (), "dc"), VDD)
+    assert figures["error_pct"] == pytest.approx(0.8, abs=1e-6)
+    assert (figures["worst_input_v"] < 0.6) == (bend > 0)
+
+
+def test_gain_falling_sweep_fails(tmp_path):
+    source = np.linspace(0.9, 0.25, 14)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_figures(measure.read_wrdata(sweep(tmp_path / "g.dat", source, source), (), "dc"), VDD)
+
+
+def settle_run(rise_tau, fall_tau):
+    time = np.linspace(0, 22e-6, 22001)
+    step = np.where((time > 2e-6) & (time < 12e-6), VDD, 0.0)
+    out = np.full_like(time, 0.25)
+    up = (time >= 2e-6) & (time < 12e-6)
+    out[up] = 0.9 - 0.65 * np.exp(-(time[up] - 2e-6) / rise_tau)
+    down = time >= 12e-6
+    out[down] = 0.25 + 0.65 * np.exp(-(time[down] - 12e-6) / fall_tau)
+    return {"time": time, "v(out)": out, "v(step)": step}
+
+
+@pytest.mark.parametrize("taus", [(0.4e-6, 0.2e-6), (0.2e-6, 0.4e-6)])
+def test_settle_known_answer_both_orders(tmp_path, taus):
+    path = write(tmp_path / "s.dat", settle_run(*taus))
+    figures = measure.settle_figures(measure.read_wrdata(path, (), "tran"), VDD)
+    assert figures["time_us"] == pytest.approx(0.4 * math.log(650), abs=0.01)
+
+
+def test_settle_single_switch_fails(tmp_path):
+    run = settle_run(0.3e-6, 0.3e-6)
+    run["v(step)"] = np.where(run["time"] > 2e-6, VDD, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_figures(measure.read_wrdata(write(tmp_path / "s.dat", run), (), "tran"), VDD)
+
+
+@pytest.mark.parametrize("shifts", [(0.12, -0.31), (-0.31, 0.12)])
+def test_offchan_known_answer(tmp_path, shifts):
+    rows = [(1, 0.9, 0.9), (2, 0.9 + shifts[0] * 1e-3, 0.9), (3, 0.25, 0.25), (4, 0.25 + shifts[1] * 1e-3, 0.25)]
+    path = op_rows(tmp_path / "c.dat", "case", rows)
+    figures = measure.offchan_figures(measure.read_wrdata(path, ("case",), "op"), VDD)
+    assert figures["error_mv"] == pytest.approx(0.31, abs=1e-6)
+
+
+def test_offchan_missing_case_fails(tmp_path):
+    path = op_rows(tmp_path / "c.dat", "case", [(1, 0.9, 0.9), (2, 0.9, 0.9), (3, 0.25, 0.25)])
+    with pytest.raises(measure.MeasureError):
+        measure.offchan_figures(measure.read_wrdata(path, ("case",), "op"), VDD)
+
+
+def test_offset_cal_known_answer(tmp_path):
+    time = np.linspace(0, 46e-6, 9201)
+    run = {"time": time, "v(en)": np.where(time > 2e-6, VDD, 0.0), "v(ready)": np.where(time > 39e-6, VDD, 0.0),
+           "v(out)": np.full_like(time, 0.6 - 0.42e-3), "v(src)": np.full_like(time, 0.6)}
+    figures = measure.offset_cal_figures(measure.read_wrdata(write(tmp_path / "o.dat", run), (), "tran"), VDD)
+    assert figures["offset_mv"] == pytest.approx(0.42, abs=1e-6)
+    assert figures["signed_mv"] == pytest.approx(-0.42, abs=1e-6)
+    assert figures["ready_us"] == pytest.approx(37.0, abs=0.01)
+
+
+def test_offset_cal_without_ready_fails(tmp_path):
+    time = np.linspace(0, 46e-6, 9201)
+    run = {"time": time, "v(en)": np.where(time > 2e-6, VDD, 0.0), "v(ready)": np.zeros_like(time),
+           "v(out)": np.full_like(time, 0.6), "v(src)": np.full_like(time, 0.6)}
+    with pytest.raises(measure.MeasureError):
+        measure.offset_cal_figures(measure.read_wrdata(write(tmp_path / "o.dat", run), (), "tran"), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def two_pole(path, gain, pole1, pole2, sign=1.0):
+    frequency = np.logspace(0, 8, 161)
+    s = 2j * np.pi * frequency
+    loop = sign * gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+    write(path, {"frequency": frequency, "tre": loop.real, "tim": loop.imag})
+    return path
+
+
+def two_pole_answer(gain, pole1, pole2):
+    """Unity-gain frequency and phase margin, solved on a fine grid."""
+    frequency = np.logspace(0, 8, 2_000_001)
+    magnitude = gain / np.sqrt((1 + (frequency / pole1) ** 2) * (1 + (frequency / pole2) ** 2))
+    crossing = frequency[np.argmin(np.abs(magnitude - 1))]
+    return crossing, 180 - np.degrees(np.arctan(crossing / pole1) + np.arctan(crossing / pole2))
+
+
+@pytest.mark.parametrize("second", [(2e6, 4e6, 8e6), (8e6, 4e6, 2e6)])
+def test_loop_worst_margin_both_orders(tmp_path, second):
+    tables = {}
+    for value, pole2 in zip(measure.LOOP_INPUTS, second):
+        path = two_pole(tmp_path / f"loop{value}.dat", 3000, 300, pole2)
+        tables[value] = measure.read_wrdata(path, ("tre", "tim"), "ac")
+    figures = measure.loop_figures(tables, VDD)
+    crossing, margin = two_pole_answer(3000, 300, 2e6)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.02)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(3000), abs=0.01)
+    assert figures["worst_input_v"] == (0.25 if second[0] == 2e6 else 0.9)
+
+
+def test_loop_inverted_sign_fails(tmp_path):
+    path = two_pole(tmp_path / "loop.dat", 3000, 300, 2e6, sign=-1.0)
+    with pytest.raises(measure.MeasureError, match="sign"):
+        measure.loop_margin(measure.read_wrdata(path, ("tre", "tim"), "ac"))
+
+
+def test_loop_without_crossing_fails(tmp_path):
+    path = two_pole(tmp_path / "loop.dat", 0.5, 300, 2e6)
+    with pytest.raises(measure.MeasureError, match="unity"):
+        measure.loop_margin(measure.read_wrdata(path, ("tre", "tim"), "ac"))
+
+
+def test_loop_missing_setting_fails(tmp_path):
+    for index in (0, 1):
+        two_pole(tmp_path / f"loop{index}", 3000, 300, 2e6)
+    assert measure.main(["loop", str(tmp_path), "--vdd", "1.2"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Phase-A recovery
+# ----------------------------------------------------------------------------
+
+def recovery(path, rail, tau, delay=0.0):
+    time = np.linspace(0, 22e-6, 11001)
+    fb = np.where(time > 15.5e-6, VDD, 0.0)
+    after = np.clip(time - 15.5e-6 - delay, 0, None)
+    out = np.where(time > 15.5e-6 + delay, 0.6 + (rail - 0.6) * np.exp(-after / tau), rail)
+    write(path, {"time": time, "v(out)": out, "v(fb)": fb})
+    return path
+
+
+@pytest.mark.parametrize("taus", [(0.2e-6, 0.1e-6), (0.1e-6, 0.2e-6)])
+def test_phase_a_known_answer_both_orders(tmp_path, taus):
+    tables = {"low": measure.read_wrdata(recovery(tmp_path / "a0", 0.0, taus[0]), ("v(fb)",), "tran"),
+              "high": measure.read_wrdata(recovery(tmp_path / "a1", 1.2, taus[1]), ("v(fb)",), "tran")}
+    figures = measure.phase_a_figures(tables, VDD)
+    assert figures["recover_us"] == pytest.approx(0.2 * math.log(0.6 / 1e-4), abs=0.01)
+    assert figures["rail_low_v"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_phase_a_without_rail_fails(tmp_path):
+    tables = {"low": measure.read_wrdata(recovery(tmp_path / "a0", 0.55, 0.1e-6), ("v(fb)",), "tran"),
+              "high": measure.read_wrdata(recovery(tmp_path / "a1", 1.2, 0.1e-6), ("v(fb)",), "tran")}
+    with pytest.raises(measure.MeasureError, match="railed"):
+        measure.phase_a_figures(tables, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Reference start-up
+# ----------------------------------------------------------------------------
+
+def refstart_files(folder, iref_op, expected, ramp_us=1.0, tau=0.5e-6, final=None):
+    folder.mkdir(exist_ok=True)
+    with open(folder / "refstart_op", "w") as handle:
+        handle.write("scale iref_op iref_zero iref_expected ramp_us\n")
+        handle.write(f"0 {iref_op:.12e} {iref_op:.12e} {expected:.12e} {ramp_us:.12e}\n")
+    time = np.linspace(0, (ramp_us + 25) * 1e-6, 20001)
+    start = (1 + ramp_us) * 1e-6
+    level = iref_op if final is None else final
+    current = np.where(time > start, level * (1 - np.exp(-(time - start) / tau)), 0.0)
+    write(folder / "refstart_tran", {"time": time, "i(vm_ramp)": current})
+    return folder
+
+
+def refstart(folder):
+    return {key: measure.read_wrdata(folder / name, needed, analysis)
+            for key, (name, needed, analysis) in measure.BENCHES["refstart"][1].items()}
+
+
+def test_refstart_known_answer(tmp_path):
+    folder = refstart_files(tmp_path / "run", 0.5e-6, 0.5e-6, final=0.4925e-6)
+    figures = measure.refstart_figures(refstart(folder), VDD)
+    assert figures["iref_ratio"] == pytest.approx(0.985, abs=1e-4)
+    assert figures["iref_op_ua"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_refstart_start_time(tmp_path):
+    folder = refstart_files(tmp_path / "run", 0.5e-6, 0.5e-6, ramp_us=1.0, tau=1e-6, final=0.6e-6)
+    figures = measure.refstart_figures(refstart(folder), VDD)
+    # 98 % of 0.5 uA on a rise to 0.6 uA: 1 - exp(-t/tau) = 0.98 * 0.5 / 0.6
+    assert figures["iref_start_us"] == pytest.approx(1.0 - math.log(1 - 0.98 * 0.5 / 0.6), abs=0.01)
+
+
+def test_refstart_dead_reference_prints_no_ratio(tmp_path):
+    folder = refstart_files(tmp_path / "run", 1e-12, 0.5e-6, final=1e-12)
+    figures = measure.refstart_figures(refstart(folder), VDD)
+    assert "iref_ratio" not in figures
+
+
+def test_refstart_never_started_fails(tmp_path):
+    folder = refstart_files(tmp_path / "run", 0.5e-6, 0.5e-6, final=0.1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.refstart_figures(refstart(folder), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Power-on reset
+# ----------------------------------------------------------------------------
+
+def por_case(path, vdd_at, vddio_at, dip=False):
+    """VDD and VDDIO ramp linearly, so that they stand at the given levels when por_n rises at 50 us."""
+    time = np.linspace(0, 100e-6, 10001)
+    vdd = np.minimum(VDD, vdd_at * time / 50e-6)
+    vddio = np.minimum(3.3, vddio_at * time / 50e-6)
+    por = np.where(time > 50e-6, vdd, 0.0)
+    if dip:
+        por = np.where((time > 90e-6) & (time < 92e-6), 0.0, por)
+    write(path, {"time": time, "v(vdd)": vdd, "v(vddio)": vddio, "v(por_n)": por})
+    return path
+
+
+def por_tables(folder, low_case):
+    tables = {}
+    for case in range(measure.POR_CASES):
+        levels = (1.02, 3.1) if case == low_case else (1.15, 2.61) if case == 7 - low_case else (1.2, 3.3)
+        tables[case] = measure.read_wrdata(por_case(folder / f"por{case}", *levels, dip=(case == 3)), (), "tran")
+    return tables
+
+
+@pytest.mark.parametrize("low_case", [0, 7])
+def test_por_lowest_release_both_orders(tmp_path, low_case):
+    figures = measure.por_figures(por_tables(tmp_path, low_case), VDD)
+    assert figures["por_vdd_min"] == pytest.approx(1.02, abs=0.005)
+    assert figures["por_vddio_min"] == pytest.approx(2.61, abs=0.01)
+    assert figures["por_dips"] == 1
+
+
+def test_por_never_released_fails(tmp_path):
+    tables = por_tables(tmp_path, 0)
+    tables[2]["v(por_n)"] = np.zeros_like(tables[2]["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.por_figures(tables, VDD)

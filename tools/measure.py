@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+# ============================================================================
+# measure.py     bench figures from ngspice wrdata output
+# ============================================================================
+"""Figures of the transient benches, printed as 'name = number' for signoff.
+
+Each bench writes wrdata files (wr_singlescale, wr_vecnames) into its run
+folder; the sub-command of the same name reads them and prints the figures.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """Input that cannot give a trustworthy figure."""
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path, needed, analysis="tran"):
+    """Columns of a wrdata file by vector name; a short, garbled or missing file raises.
+
+    Operating points appended with appendwrite repeat the header line, which
+    is skipped; a transient or sweep must have its scale in order.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    names = [name.lower() for name in header]
+    data = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if words == header:
+            continue
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {len(names)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        data.append(row)
+    if len(data) < (1 if analysis == "op" else 2):
+        raise MeasureError(f"{path}: {len(data)} data rows")
+    table = np.array(data)
+    columns = {name: table[:, index] for index, name in enumerate(names)}
+    columns["time"] = table[:, 0]
+    missing = [name for name in needed if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    if analysis == "tran" and np.any(np.diff(columns["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+# ----------------------------------------------------------------------------
+# Waveform primitives
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    above = value > level
+    edges = np.nonzero(above[1:] & ~above[:-1])[0] if rising else np.nonzero(~above[1:] & above[:-1])[0]
+    found = []
+    for index in edges:
+        span = value[index + 1] - value[index]
+        share = (level - value[index]) / span if span else 0.0
+        found.append(time[index] + share * (time[index + 1] - time[index]))
+    return found
+
+
+def first_crossing(time, value, level, rising=True, after=-math.inf):
+    for moment in crossings(time, value, level, rising):
+        if moment >= after:
+            return moment
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+
+
+def value_at(time, value, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return float(np.interp(moment, time, value))
+
+
+def settle_time(time, value, target, tolerance, start, stop):
+    """First moment after start from which value stays within tolerance of target until stop."""
+    window = (time >= start) & (time <= stop)
+    if not np.any(window):
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    inside = np.abs(value[window] - target) <= tolerance
+    if not inside[-1]:
+        raise MeasureError(f"not within {tolerance:g} of {target:g} by {stop:g} s")
+    outside = np.nonzero(~inside)[0]
+    if len(outside) == 0:
+        return start
+    times = time[window]
+    last = outside[-1]
+    # interpolate the entry into the band between the last sample out and the first in
+    before, after = value[window][last] - target, value[window][last + 1] - target
+    edge = math.copysign(tolerance, before)
+    share = (edge - before) / (after - before) if after != before else 1.0
+    return float(times[last] + share * (times[last + 1] - times[last]))
+
+
+def average(time, value, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2 or stop <= start:
+        raise MeasureError(f"too few samples to average between {start:g} and {stop:g} s")
+    return float(np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def worst(figures):
+    """Largest magnitude of a mapping of named figures, with its name."""
+    if not figures:
+        raise MeasureError("nothing to take the worst of")
+    name = max(figures, key=lambda key: abs(figures[key]))
+    return name, abs(figures[name])
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def channel_code(columns, threshold):
+    bits = [columns[f"v(sel{index})"] > threshold for index in range(3)]
+    return bits[0].astype(int) + 2 * bits[1].astype(int) + 4 * bits[2].astype(int)
+
+
+def channel_figures(columns, vdd, slot_margin=0.05e-6):
+    """Worst |out - in| over every channel slot after READY, enable-to-ready time and idle current."""
+    time = columns["time"]
+    half = vdd / 2
+    enable = first_crossing(time, columns["v(en)"], half)
+    ready = first_crossing(time, columns["v(ready)"], half, after=enable)
+    code = channel_code(columns, half)
+
+    # slots: runs of one SEL value after READY, each judged just before it ends
+    changes = [index + 1 for index in np.nonzero(np.diff(code))[0] if time[index + 1] > ready]
+    bounds = [ready] + [float(time[index]) for index in changes] + [float(time[-1])]
+    errors, settled = {}, None
+    for number, (start, stop) in enumerate(zip(bounds, bounds[1:])):
+        if stop - start < 1e-6:
+            continue
+        channel = int(code[np.searchsorted(time, (start + stop) / 2)])
+        moment = stop - slot_margin
+        error = value_at(time, columns["v(out)"], moment) - value_at(time, columns[f"v(src{channel})"], moment)
+        errors[f"{number}:in{channel}"] = error * 1e3
+        if number == 0:
+            target = value_at(time, columns[f"v(src{channel})"], moment)
+            settled = settle_time(time, columns["v(out)"], target, 1e-3, enable, moment)
+    if len(errors) < 8 or settled is None:
+        raise MeasureError(f"only {len(errors)} channel slots after READY")
+    name, error_mv = worst(errors)
+    quiet = bounds[-1] - slot_margin
+    idd = -average(time, columns["i(vdd)"], quiet - 2e-6, quiet)
+    return {
+        "error_mv": error_mv,
+        "worst_slot": float(name.split(":")[0]),
+        "ready_us": (max(ready, settled) - enable) * 1e6,
+        "idd_ua": idd * 1e6,
+    }
+
+
+def rows_by(columns, key, wanted):
+    """Index of each wanted value of a label column, each present exactly once."""
+    found = {}
+    for value in wanted:
+        where = np.nonzero(np.isclose(columns[key], value))[0]
+        if len(where) != 1:
+            raise MeasureError(f"{key} = {value:g} appears {len(where)} times, expected once")
+        found[value] = int(where[0])
+    if len(columns[key]) != len(wanted):
+        raise MeasureError(f"{len(columns[key])} rows of {key}, expected {len(wanted)}")
+    return found
+
+
+def offset_dc_figures(columns, vdd):
+    """Pre-trim offset at mid code and its share of the trim half-range."""
+    rows = rows_by(columns, "trial", (64, 0, 127))
+    offset = {code: columns["v(out)"][index] - columns["v(src)"][index] for code, index in rows.items()}
+    if offset[127] <= offset[0]:
+        raise MeasureError(f"the trim moves the wrong way: {offset[0] * 1e3:.3f} mV at code 0, "
+                           f"{offset[127] * 1e3:.3f} mV at code 127")
+    half_range = (offset[127] - offset[0]) / 2
+    return {"pretrim_mv": offset[64] * 1e3, "half_range_mv": half_range * 1e3, "trim_share": offset[64] / half_range}
+
+
+def gain_figures(columns, vdd, centre=0.6, nearest=0.1):
+    """Worst slope error of out - in seen from the calibration point, in percent."""
+    source, out = columns["v(src)"], columns["v(out)"]
+    if np.any(np.diff(source) <= 0):
+        raise MeasureError("the input sweep does not rise")
+    if not source[0] <= centre <= source[-1]:
+        raise MeasureError(f"the sweep does not reach {centre} V")
+    error = out - source
+    reference = float(np.interp(centre, source, error))
+    slopes = {f"{value:.3f}": (error[index] - reference) / (value - centre) * 100
+              for index, value in enumerate(source) if abs(value - centre) >= nearest - 1e-9}
+    if len(slopes) < 2:
+        raise MeasureError("too few sweep points away from the calibration point")
+    name, worst_pct = worst(slopes)
+    endpoint = ((out[-1] - out[0]) / (source[-1] - source[0]) - 1) * 100
+    return {"error_pct": worst_pct, "worst_input_v": float(name), "endpoint_pct": endpoint}
+
+
+def settle_figures(columns, vdd, tolerance=1e-3, margin=0.05e-6):
+    """Worst time from a channel switch until OUT stays within tolerance of its final value."""
+    time, out, step = columns["time"], columns["v(out)"], columns["v(step)"]
+    half = vdd / 2
+    edges = sorted(crossings(time, step, half) + crossings(time, step, half, rising=False))
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} channel switches, expected two")
+    times = {}
+    for number, edge in enumerate(edges):
+        stop = (edges[number + 1] if number + 1 < len(edges) else time[-1]) - margin
+        final = value_at(time, out, stop)
+        times[f"{'up' if step[np.searchsorted(time, edge + margin)] > half else 'down'}{number}"] = \
+            settle_time(time, out, final, tolerance, edge, stop) - edge
+    name, worst_time = worst(times)
+    return {"time_us": worst_time * 1e6, **{f"{key}_us": value * 1e6 for key, value in times.items()}}
+
+
+def offchan_figures(columns, vdd):
+    """OUT moved by seven off channels at the opposite rail, two cases against their references."""
+    rows = rows_by(columns, "case", (1, 2, 3, 4))
+    out = {case: columns["v(out)"][index] for case, index in rows.items()}
+    shifts = {"high_in": (out[2] - out[1]) * 1e3, "low_in": (out[4] - out[3]) * 1e3}
+    _, error = worst(shifts)
+    return {"error_mv": error, **{f"{key}_mv": value for key, value in shifts.items()}}
+
+
+def offset_cal_figures(columns, vdd, margin=0.05e-6, settle=3e-6):
+    """|out - in| after calibration, READY plus at least settle, at the end of the run."""
+    time = columns["time"]
+    half = vdd / 2
+    enable = first_crossing(time, columns["v(en)"], half)
+    ready = first_crossing(time, columns["v(ready)"], half, after=enable)
+    if time[-1] - ready < settle:
+        raise MeasureError(f"the run ends {(time[-1] - ready) * 1e6:.2f} us after READY")
+    moment = time[-1] - margin
+    error = value_at(time, columns["v(out)"], moment) - value_at(time, columns["v(src)"], moment)
+    return {"offset_mv": abs(error) * 1e3, "signed_mv": error * 1e3, "ready_us": (ready - enable) * 1e6}
+
+
+def phase_a_figures(tables, vdd, tolerance=1e-4, margin=0.05e-6, swing=0.2):
+    """Time from S_FB closing until OUT stays within tolerance of its settled value, from each rail."""
+    figures = {}
+    for side, columns in tables.items():
+        time, out = columns["time"], columns["v(out)"]
+        close = first_crossing(time, columns["v(fb)"], vdd / 2)
+        start = value_at(time, out, close)
+        final = value_at(time, out, time[-1] - margin)
+        if abs(final - start) < swing:
+            raise MeasureError(f"OUT was at {start:.3f} V when S_FB closed, not railed away from {final:.3f} V")
+        figures[f"recover_{side}_us"] = (settle_time(time, out, final, tolerance, close, time[-1] - margin) - close) * 1e6
+        figures[f"rail_{side}_v"] = start
+    _, recover = worst({key: value for key, value in figures.items() if key.startswith("recover")})
+    return {"recover_us": recover, **figures}
+
+
+LOOP_INPUTS = (0.25, 0.6, 0.9)
+
+
+def loop_margin(columns):
+    """Unity-gain frequency, phase margin and low-frequency gain of one loop gain T."""
+    frequency = columns["time"]
+    gain = columns["tre"] + 1j * columns["tim"]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("the frequency axis does not rise from above zero")
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 30:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees, not near 0: wrong sign of T")
+    below = np.nonzero(magnitude < 1.0)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("the loop gain does not cross unity inside the sweep")
+    index = below[0]
+    share = (np.log(magnitude[index - 1])) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
+    log_f = np.log(frequency[index - 1]) + share * (np.log(frequency[index]) - np.log(frequency[index - 1]))
+    crossing = float(np.exp(log_f))
+    phase_at = float(phase[index - 1] + share * (phase[index] - phase[index - 1]))
+    return {"pm_deg": 180.0 + phase_at, "ugf_mhz": crossing / 1e6, "gain_db": float(20 * np.log10(magnitude[0]))}
+
+
+def loop_figures(tables, vdd):
+    """Worst phase margin over the inputs, with the unity-gain frequency there and the lowest gain."""
+    margins = {inputs: loop_margin(columns) for inputs, columns in tables.items()}
+    worst_input = min(margins, key=lambda key: margins[key]["pm_deg"])
+    return {"pm_deg": margins[worst_input]["pm_deg"], "ugf_mhz": margins[worst_input]["ugf_mhz"],
+            "worst_input_v": worst_input, "gain_db": min(figure["gain_db"] for figure in margins.values())}
+
+
+def refstart_figures(tables, vdd, settled=0.98, sample=20e-6):
+    """Reference current after a supply ramp over its operating-point value, never on a dead reference."""
+    point, ramp = tables["op"], tables["tran"]
+    iref_op, iref_zero = float(point["iref_op"][0]), float(point["iref_zero"][0])
+    expected, ramp_us = float(point["iref_expected"][0]), float(point["ramp_us"][0])
+    time, current = ramp["time"], ramp["i(vm_ramp)"]
+    figures = {"iref_op_ua": iref_op * 1e6, "iref_zero_ua": iref_zero * 1e6, "iref_expected_ua": expected * 1e6,
+               "zero_ratio": iref_zero / iref_op if iref_op > 0 else 0.0}
+    if iref_op < 0.5 * expected:
+        print(f"dead reference at the operating point ({iref_op * 1e6:.4f} uA against {expected * 1e6:.4f} uA): "
+              "no ratio", file=sys.stderr)
+        return figures
+    moment = 1e-6 + ramp_us * 1e-6 + sample
+    late = crossings(time, current, settled * iref_op) + crossings(time, current, settled * iref_op, rising=False)
+    if not late:
+        raise MeasureError(f"the ramp current never reaches {settled:.0%} of {iref_op * 1e6:.4f} uA")
+    figures["iref_start_us"] = (max(late) - 1e-6) * 1e6
+    figures["iref_ratio"] = value_at(time, current, moment) / iref_op
+    return figures
+
+
+POR_CASES = 8
+
+
+def por_figures(tables, vdd):
+    """Lowest VDD and VDDIO at which por_n is released over the ramp cases, and any fall after release."""
+    levels, dips = {}, 0
+    for case, columns in tables.items():
+        time, por = columns["time"], columns["v(por_n)"]
+        release = first_crossing(time, por, vdd / 2)
+        levels[case] = (value_at(time, columns["v(vdd)"], release), value_at(time, columns["v(vddio)"], release))
+        dips += len(crossings(time, por, vdd / 2, rising=False)) > 0
+    return {"por_vdd_min": min(level[0] for level in levels.values()),
+            "por_vddio_min": min(level[1] for level in levels.values()), "por_dips": float(dips)}
+
+
+BENCHES = {
+    "channel": (channel_figures, {"": ("channel.dat", ("v(en)", "v(ready)", "v(out)", "i(vdd)", "v(sel0)", "v(sel1)", "v(sel2)"), "tran")}),
+    "offset_dc": (offset_dc_figures, {"": ("offset_dc.dat", ("trial", "v(out)", "v(src)"), "op")}),
+    "gain": (gain_figures, {"": ("gain.dat", ("v(src)", "v(out)"), "dc")}),
+    "settle": (settle_figures, {"": ("settle.dat", ("v(out)", "v(step)"), "tran")}),
+    "offchan": (offchan_figures, {"": ("offchan.dat", ("case", "v(out)"), "op")}),
+    "offset_cal": (offset_cal_figures, {"": ("offset_cal.dat", ("v(en)", "v(ready)", "v(out)", "v(src)"), "tran")}),
+    "loop": (loop_figures, {value: (f"loop{index}", ("tre", "tim"), "ac") for index, value in enumerate(LOOP_INPUTS)}),
+    "phase_a": (phase_a_figures, {side: (f"phase_a{index}", ("v(out)", "v(fb)"), "tran")
+                                  for index, side in enumerate(("low", "high"))}),
+    "por": (por_figures, {case: (f"por{case}", ("v(vdd)", "v(vddio)", "v(por_n)"), "tran") for case in range(POR_CASES)}),
+    "refstart": (refstart_figures, {"op": ("refstart_op", ("iref_op", "iref_zero", "iref_expected", "ramp_us"), "op"),
+                                    "tran": ("refstart_tran", ("i(vm_ramp)",), "tran")}),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", help="the run folder with the bench's files (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
+    arguments = parser.parse_args(argv)
+
+    function, files = BENCHES[arguments.bench]
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = arguments.vdd if arguments.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        tables = {key: read_wrdata(folder / name, needed, analysis) for key, (name, needed, analysis) in files.items()}
+        figures = function(tables[""] if list(tables) == [""] else tables, vdd)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
