@@ -5,6 +5,7 @@ UNAMUX buffer at DC: input swept 0.25 to 0.9 V through the mux
 .include benches/lib/channel_cells.spice
 .include benches/lib/driven.spice
 .include benches/lib/follower.spice
+.include benches/lib/follower_nodeset.spice
 
 vdd   vdd   0 {vdd}
 vddio vddio 0 {vddio}

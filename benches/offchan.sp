@@ -5,6 +5,7 @@ UNAMUX off channels at the opposite rail
 .include benches/lib/channel_cells.spice
 .include benches/lib/driven.spice
 .include benches/lib/follower.spice
+.include benches/lib/follower_nodeset.spice
 
 .param vsel=0.9 voff=0.9 rail=0
 

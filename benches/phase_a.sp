@@ -5,7 +5,7 @@ UNAMUX phase-A recovery of the buffer from a railed trial
 .include benches/lib/channel_cells.spice
 .include benches/lib/driven.spice
 
-.param lead = 0
+.param prior = 0
 
 * Supplies ramp up from zero; the bias and the DAC settle before 10 us.
 vdd   vdd   0 pwl(0 0 1u {vdd})
@@ -27,15 +27,15 @@ rp7  park in7 20k
 * 15 us, and half a cycle later S_FB closes, Cc connects and code 64 is applied.
 vfb    fb    0 pwl(0 0 15.5u 0 15.501u {vdd})
 vshort short 0 pwl(0 0 10u 0 10.001u {vdd} 15u {vdd} 15.001u 0)
-vc0 c0 0 pwl(0 {vdd*(floor(lead/1)  - 2*floor(lead/2))}   15.5u {vdd*(floor(lead/1)  - 2*floor(lead/2))}   15.501u 0)
-vc1 c1 0 pwl(0 {vdd*(floor(lead/2)  - 2*floor(lead/4))}   15.5u {vdd*(floor(lead/2)  - 2*floor(lead/4))}   15.501u 0)
-vc2 c2 0 pwl(0 {vdd*(floor(lead/4)  - 2*floor(lead/8))}   15.5u {vdd*(floor(lead/4)  - 2*floor(lead/8))}   15.501u 0)
-vc3 c3 0 pwl(0 {vdd*(floor(lead/8)  - 2*floor(lead/16))}  15.5u {vdd*(floor(lead/8)  - 2*floor(lead/16))}  15.501u 0)
-vc4 c4 0 pwl(0 {vdd*(floor(lead/16) - 2*floor(lead/32))}  15.5u {vdd*(floor(lead/16) - 2*floor(lead/32))}  15.501u 0)
-vc5 c5 0 pwl(0 {vdd*(floor(lead/32) - 2*floor(lead/64))}  15.5u {vdd*(floor(lead/32) - 2*floor(lead/64))}  15.501u 0)
-vc6 c6 0 pwl(0 {vdd*(floor(lead/64) - 2*floor(lead/128))} 15.5u {vdd*(floor(lead/64) - 2*floor(lead/128))} 15.501u {vdd})
+vc0 c0 0 pwl(0 {vdd*(floor(prior/1)  - 2*floor(prior/2))}   15.5u {vdd*(floor(prior/1)  - 2*floor(prior/2))}   15.501u 0)
+vc1 c1 0 pwl(0 {vdd*(floor(prior/2)  - 2*floor(prior/4))}   15.5u {vdd*(floor(prior/2)  - 2*floor(prior/4))}   15.501u 0)
+vc2 c2 0 pwl(0 {vdd*(floor(prior/4)  - 2*floor(prior/8))}   15.5u {vdd*(floor(prior/4)  - 2*floor(prior/8))}   15.501u 0)
+vc3 c3 0 pwl(0 {vdd*(floor(prior/8)  - 2*floor(prior/16))}  15.5u {vdd*(floor(prior/8)  - 2*floor(prior/16))}  15.501u 0)
+vc4 c4 0 pwl(0 {vdd*(floor(prior/16) - 2*floor(prior/32))}  15.5u {vdd*(floor(prior/16) - 2*floor(prior/32))}  15.501u 0)
+vc5 c5 0 pwl(0 {vdd*(floor(prior/32) - 2*floor(prior/64))}  15.5u {vdd*(floor(prior/32) - 2*floor(prior/64))}  15.501u 0)
+vc6 c6 0 pwl(0 {vdd*(floor(prior/64) - 2*floor(prior/128))} 15.5u {vdd*(floor(prior/64) - 2*floor(prior/128))} 15.501u {vdd})
 
-* before 10 us the buffer follows, so the lead-in starts from the balanced state
+* before 10 us the buffer follows, so the prior-in starts from the balanced state
 vcc cc 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 15.5u 0 15.501u {vdd})
 vfbpre fbpre 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 xor_fb fbany fb fbpre host 0 sg13g2_or2_1
@@ -50,7 +50,7 @@ set wr_vecnames
 save v(out) v(fb)
 tran 2n 22u
 wrdata phase_a0 v(out) v(fb)
-alterparam lead = 127
+alterparam prior = 127
 reset
 tran 2n 22u
 wrdata phase_a1 v(out) v(fb)

@@ -159,6 +159,15 @@ xanorn1    assist_g assist_y vss vss   sg13_lv_nmos w=0.3u l=0.13u    $ as xanor
 xanorn2    assist_g enb vss vss        sg13_lv_nmos w=0.3u l=0.13u    $ as xanorp1
 xassist    idac assist_g vss vss       sg13_lv_nmos w=0.15u l=6u       $ pull-down, a few uA, off before the line overshoots far
 
+* CTAT loop start
+* EN low leaves cd at VDD, and the 27 nA sink alone took 10 us at ss_cold to
+* bring it down, while the DAC reference and the rising detector waited on
+* it. Until the start-up flag rises, a pull-down moves cd to its working point.
+xsenseb_p  senseb sense vdd vdd        sg13_lv_pmos w=0.3u l=0.13u    $ inverter of the start-up flag
+xsenseb_n  senseb sense vss vss        sg13_lv_nmos w=0.15u l=0.13u   $ inverter of the start-up flag
+xcd_kick   cd en cdk vss               sg13_lv_nmos w=0.3u l=1u       $ about 2 uA, cd down in tens of ns
+xcd_kicks  cdk senseb vss vss          sg13_lv_nmos w=0.3u l=1u       $ on only while the start-up flag is low
+
 * power-down
 xoff_cd    cd en vdd vdd               sg13_lv_pmos w=0.5u l=0.13u    $ turns xctat_b off
 xoff_sum   sum enb vss vss             sg13_lv_nmos w=0.5u l=0.13u    $ grounds the sum diode

@@ -62,7 +62,8 @@ names it and the item stands in the pending list of the sign-off.
      - Seven decisions against a fixed threshold leave up to one LSB.
      - serious
      - A half-LSB cell is on only while comparing.
-     - offset_cal; dac block bench (DNL)
+     - offset_cal; dac block bench (nominal DNL); DNL under mismatch is
+       pending
    * - R6
      - S_FB opening and S_SHORT closing on one edge left INN floating.
      - serious
@@ -78,8 +79,9 @@ names it and the item stands in the pending list of the sign-off.
      - refstart seeds its operating point at the on-state with .nodeset,
        prints that current, and prints no ratio below half the expected
        current; a second .op from the zero state shows the start-up.
-     - refstart bench at both ramps; a planted fault that removes the
-       start-up branch is pending
+     - refstart bench at both ramps; the reference_start_time row (1 us
+       ramp), which a missing start-up branch would fail; the planted fault
+       that removes the branch is pending
    * - R8
      - The phase-margin worst case lay outside its bench.
      - serious
@@ -96,7 +98,7 @@ names it and the item stands in the pending list of the sign-off.
      - minor
      - Not adopted, because a binary DAC is required. DNL is held at 0.7
        LSB at 3 sigma with 15 um2 units.
-     - dac block bench
+     - dac block bench; DNL under mismatch is pending
 
 2 Cases from a second review
 ----------------------------
@@ -124,8 +126,8 @@ the design as built.
        lasts 1 us to the strobe, and S_SHORT opens on the strobe edge. The
        start-up wait is 2 cycles, so READY comes 35.5 us after the reset
        is released.
-     - phase_a bench (recovery from VSS and VDD within 2 us) at every
-       corner; ready figure of the channel bench
+     - phase_a_recovery row (recovery from VSS and from VDD within 2 us)
+       at every corner; ready row of the channel bench
    * - S2
      - A POR that watches only the reference current releases while VDDIO
        (or a slowly ramping VDD) is still too low for the switches or the
@@ -133,8 +135,9 @@ the design as built.
      - serious
      - POR is released only when the reference current is up and
        detectors show VDD and VDDIO high enough.
-     - por bench (VDD and VDDIO ramps of 1 and 100 us, both orders); the
-       channel run with EN tied to the ramping supplies is pending
+     - por_vdd, por_vddio and por_steady rows (VDD and VDDIO ramps of 1
+       and 100 us, both orders, EN tied to VDD); the channel run with EN
+       tied to the ramping supplies is pending
    * - S3
      - A channel outside 0.25 to 0.9 V during calibration gives an
        arbitrary trim, and READY still rises.
@@ -152,3 +155,35 @@ the design as built.
        the settling time of the settle row.
      - logic reset run (sequence); a channel run that changes SEL during
        calibration is pending
+
+3 Findings of the first build
+-----------------------------
+
+Building the blocks raised two more faults of the plan, listed below with
+their fixes. Each has a failure note of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The DAC master's gate carries all 128 unit gates (about 6 pF) and ran
+       at 17 nA, so the trim current needed about 100 us after EN to settle,
+       while the SAR decides its second bit 11 us after EN.
+     - fatal
+     - The master runs at 200 nA with a start assist in the bias, and the
+       CTAT loop of the DAC reference gets a pull-down until the start-up
+       flag rises.
+     - dac_start row (0.5 % within 10 us of EN) at every corner
+   * - B2
+     - At ss_cold the VDD-rising detector of the power-on reset waited on
+       the slow CTAT loop after EN and dropped por_n again, so the logic
+       restarted and READY came 40.5 us after EN.
+     - serious
+     - The same CTAT pull-down; por_n now rises once, 0.7 us after EN.
+     - ready row of the channel bench at ss_cold

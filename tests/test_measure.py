@@ -163,26 +163,40 @@ def op_rows(path, label, rows):
     return path
 
 
+def code_run(path, offsets, order):
+    """Three codes held 4 us each after a 10 us start, OUT offset by a known amount in each."""
+    time = np.linspace(0, 22e-6, 4401)
+    columns = {"time": time, "v(src)": np.full_like(time, 0.6)}
+    code = np.full(time.shape, order[0])
+    code[time > 14e-6] = order[1]
+    code[time > 18e-6] = order[2]
+    columns["v(out)"] = 0.6 + np.array([offsets[value] for value in code])
+    for index in range(7):
+        columns[f"v(c{index})"] = np.where((code >> index) & 1, VDD, 0.0)
+    write(path, columns)
+    return path
+
+
 @pytest.mark.parametrize("order", [(64, 0, 127), (127, 64, 0)])
 def test_offset_dc_known_answer(tmp_path, order):
     offsets = {64: 0.0021, 0: -0.0159, 127: 0.0201}
-    path = op_rows(tmp_path / "o.dat", "trial", [(code, 0.6 + offsets[code], 0.6) for code in order])
-    figures = measure.offset_dc_figures(measure.read_wrdata(path, ("trial",), "op"), VDD)
+    path = code_run(tmp_path / "o", offsets, order)
+    figures = measure.offset_dc_figures(measure.read_wrdata(path, ("v(c6)",), "tran"), VDD)
     assert figures["pretrim_mv"] == pytest.approx(2.1, abs=1e-6)
     assert figures["half_range_mv"] == pytest.approx(18.0, abs=1e-6)
     assert figures["trim_share"] == pytest.approx(2.1 / 18.0, rel=1e-6)
 
 
 def test_offset_dc_wrong_trim_direction_fails(tmp_path):
-    path = op_rows(tmp_path / "o.dat", "trial", [(64, 0.6, 0.6), (0, 0.618, 0.6), (127, 0.582, 0.6)])
+    path = code_run(tmp_path / "o", {64: 0.0, 0: 0.018, 127: -0.018}, (64, 0, 127))
     with pytest.raises(measure.MeasureError, match="wrong way"):
-        measure.offset_dc_figures(measure.read_wrdata(path, ("trial",), "op"), VDD)
+        measure.offset_dc_figures(measure.read_wrdata(path, ("v(c6)",), "tran"), VDD)
 
 
 def test_offset_dc_missing_code_fails(tmp_path):
-    path = op_rows(tmp_path / "o.dat", "trial", [(64, 0.6, 0.6), (0, 0.582, 0.6)])
-    with pytest.raises(measure.MeasureError):
-        measure.offset_dc_figures(measure.read_wrdata(path, ("trial",), "op"), VDD)
+    path = code_run(tmp_path / "o", {64: 0.0, 0: -0.018, 1: 0.018}, (64, 0, 1))
+    with pytest.raises(measure.MeasureError, match="codes held"):
+        measure.offset_dc_figures(measure.read_wrdata(path, ("v(c6)",), "tran"), VDD)
 
 
 def sweep(path, source, out):
@@ -437,3 +451,29 @@ def test_por_never_released_fails(tmp_path):
     tables[2]["v(por_n)"] = np.zeros_like(tables[2]["time"])
     with pytest.raises(measure.MeasureError):
         measure.por_figures(tables, VDD)
+
+
+# ----------------------------------------------------------------------------
+# DAC reference start
+# ----------------------------------------------------------------------------
+
+def dac_start_run(path, tau, final=200e-9, sign=1.0):
+    time = np.linspace(0, 40e-6, 4001)
+    en = np.where(time > 5e-6, VDD, 0.0)
+    current = np.where(time > 5e-6, final * (1 - sign * np.exp(-(time - 5e-6) / tau)), 0.0)
+    write(path, {"time": time, "v(en)": en, "itrim": current})
+    return path
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_dac_start_known_answer_from_either_side(tmp_path, sign):
+    path = dac_start_run(tmp_path / "dac_start", 1e-6, sign=sign)
+    figures = measure.dac_start_figures(measure.read_wrdata(path, ("itrim",), "tran"), VDD)
+    assert figures["settle_us"] == pytest.approx(math.log(200), abs=0.02)
+    assert figures["iu_na"] == pytest.approx(200 / 127, rel=1e-3)
+
+
+def test_dac_start_without_current_fails(tmp_path):
+    path = dac_start_run(tmp_path / "dac_start", 1e-6, final=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.dac_start_figures(measure.read_wrdata(path, ("itrim",), "tran"), VDD)

@@ -158,11 +158,11 @@ def channel_figures(columns, vdd, slot_margin=0.05e-6):
         moment = stop - slot_margin
         error = value_at(time, columns["v(out)"], moment) - value_at(time, columns[f"v(src{channel})"], moment)
         errors[f"{number}:in{channel}"] = error * 1e3
-        if number == 0:
+        if settled is None:
             target = value_at(time, columns[f"v(src{channel})"], moment)
             settled = settle_time(time, columns["v(out)"], target, 1e-3, enable, moment)
-    if len(errors) < 8 or settled is None:
-        raise MeasureError(f"only {len(errors)} channel slots after READY")
+    if len(errors) < 8:
+        raise MeasureError(f"only {len(errors)} channel slots of 1 us or more after READY")
     name, error_mv = worst(errors)
     quiet = bounds[-1] - slot_margin
     idd = -average(time, columns["i(vdd)"], quiet - 2e-6, quiet)
@@ -187,10 +187,28 @@ def rows_by(columns, key, wanted):
     return found
 
 
+def held_codes(columns, vdd, margin=0.05e-6):
+    """{code: time} at the end of each stretch of one trim code, from the code bits."""
+    time = columns["time"]
+    bits = [columns[f"v(c{index})"] > vdd / 2 for index in range(7)]
+    code = sum(bit.astype(int) << index for index, bit in enumerate(bits))
+    ends = list(np.nonzero(np.diff(code))[0]) + [len(time) - 1]
+    held = {}
+    for end in ends:
+        value = int(code[end])
+        if value in held:
+            raise MeasureError(f"code {value} is held twice")
+        held[value] = float(time[end]) - margin
+    return held
+
+
 def offset_dc_figures(columns, vdd):
     """Pre-trim offset at mid code and its share of the trim half-range."""
-    rows = rows_by(columns, "trial", (64, 0, 127))
-    offset = {code: columns["v(out)"][index] - columns["v(src)"][index] for code, index in rows.items()}
+    held = held_codes(columns, vdd)
+    if set(held) != {64, 0, 127}:
+        raise MeasureError(f"codes held: {sorted(held)}, expected 0, 64 and 127")
+    offset = {code: value_at(columns["time"], columns["v(out)"], moment) - value_at(columns["time"], columns["v(src)"], moment)
+              for code, moment in held.items()}
     if offset[127] <= offset[0]:
         raise MeasureError(f"the trim moves the wrong way: {offset[0] * 1e3:.3f} mV at code 0, "
                            f"{offset[127] * 1e3:.3f} mV at code 127")
@@ -324,6 +342,17 @@ def refstart_figures(tables, vdd, settled=0.98, sample=20e-6):
     return figures
 
 
+def dac_start_figures(columns, vdd, tolerance=0.005, margin=0.05e-6):
+    """Time from EN until the trim current stays within tolerance of its final value, and that value."""
+    time, current = columns["time"], columns["itrim"]
+    enable = first_crossing(time, columns["v(en)"], vdd / 2)
+    final = value_at(time, current, time[-1] - margin)
+    if final <= 0:
+        raise MeasureError(f"no trim current at the end of the run ({final:g} A)")
+    settled = settle_time(time, current, final, tolerance * final, enable, time[-1] - margin)
+    return {"settle_us": (settled - enable) * 1e6, "itrim_na": final * 1e9, "iu_na": final / 127 * 1e9}
+
+
 POR_CASES = 8
 
 
@@ -341,7 +370,7 @@ def por_figures(tables, vdd):
 
 BENCHES = {
     "channel": (channel_figures, {"": ("channel.dat", ("v(en)", "v(ready)", "v(out)", "i(vdd)", "v(sel0)", "v(sel1)", "v(sel2)"), "tran")}),
-    "offset_dc": (offset_dc_figures, {"": ("offset_dc.dat", ("trial", "v(out)", "v(src)"), "op")}),
+    "offset_dc": (offset_dc_figures, {"": ("offset_dc", ("v(out)", "v(src)", *(f"v(c{index})" for index in range(7))), "tran")}),
     "gain": (gain_figures, {"": ("gain.dat", ("v(src)", "v(out)"), "dc")}),
     "settle": (settle_figures, {"": ("settle.dat", ("v(out)", "v(step)"), "tran")}),
     "offchan": (offchan_figures, {"": ("offchan.dat", ("case", "v(out)"), "op")}),
@@ -349,6 +378,7 @@ BENCHES = {
     "loop": (loop_figures, {value: (f"loop{index}", ("tre", "tim"), "ac") for index, value in enumerate(LOOP_INPUTS)}),
     "phase_a": (phase_a_figures, {side: (f"phase_a{index}", ("v(out)", "v(fb)"), "tran")
                                   for index, side in enumerate(("low", "high"))}),
+    "dac_start": (dac_start_figures, {"": ("dac_start", ("v(en)", "itrim"), "tran")}),
     "por": (por_figures, {case: (f"por{case}", ("v(vdd)", "v(vddio)", "v(por_n)"), "tran") for case in range(POR_CASES)}),
     "refstart": (refstart_figures, {"op": ("refstart_op", ("iref_op", "iref_zero", "iref_expected", "ramp_us"), "op"),
                                     "tran": ("refstart_tran", ("i(vm_ramp)",), "tran")}),

@@ -10,4 +10,4 @@ A NAND gate's input capacitance depends on its output level through the gate-dra
 
 ## Fix
 
-An inverter now buffers each StrongARM output, and a NOR SR latch sits behind the inverters. In precharge both inverter outputs are low, so the load on the StrongARM is the same at every strobe. The same preset run then gave +3.69 mV and +3.70 mV for the two states. The 3.7 mV left over was the kickback imbalance described in unamux_comp_kickback.md.
+An inverter now buffers each StrongARM output, and a NOR SR latch sits behind the inverters. In precharge both inverter outputs are low, so the load on the StrongARM is the same at every strobe. The same preset run then gave +3.69 mV and +3.70 mV for the two states. The 3.7 mV left over was the kickback imbalance of the note "unamux_comp: offset from unbalanced kickback".

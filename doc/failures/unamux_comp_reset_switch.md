@@ -10,4 +10,4 @@ At VDD 1.08 V and -20 C, neither device is well on at 0.54 V. The gate measured 
 
 ## Fix
 
-Both devices of the gate are now 1 um wide, 112 kOhm at ss_cold and 0.54 V. The residual at ss_cold fell to 0.25 mV against VMID, and to 0.04 mV between sense and ref once the sampled reference of unamux_comp_kickback.md was in place. The injection at release stays well under the 5 mV that the offset budget allows at the comparator, and the matched gate on ref cancels most of it (0.04 mV between the inputs at ss_cold).
+Both devices of the gate are now 1 um wide, 112 kOhm at ss_cold and 0.54 V. The residual at ss_cold fell to 0.25 mV against VMID, and to 0.04 mV between sense and ref once the sampled reference (note "unamux_comp: offset from unbalanced kickback") was in place. The injection at release stays well under the 5 mV that the offset budget allows at the comparator, and the matched gate on ref cancels most of it (0.04 mV between the inputs at ss_cold).

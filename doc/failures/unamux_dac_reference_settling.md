@@ -2,7 +2,7 @@
 
 ## Failure
 
-After EN rises, or after power-up, the DAC unit current reaches 98 % of its final value only 102 us after EN at tt, 154 us at ss_cold and 51 us at ff_hot. The calibration starts about 4 us after por_n rises, and por_n rises 0.4 us to 0.7 us after EN, so the first trials would run with a fraction of the trim weight. This is not fixed.
+After EN rises, or after power-up, the DAC unit current reaches 98 % of its final value only 102 us after EN at tt, 154 us at ss_cold and 51 us at ff_hot. The calibration starts about 4 us after por_n rises, and por_n rises 0.4 us to 0.7 us after EN, so the first trials would run with a fraction of the trim weight.
 
 ## Cause
 
@@ -10,8 +10,4 @@ idac is the gate of the master and of all 128 units, each 15 um2, an estimated 5
 
 ## Fix
 
-None inside the two cells with their present ports, since holding idac through power-down needs either current in the bias or a switch inside the DAC. Options for the plan are an enable port on unamux_dac that isolates the unit gates from the master while EN is low, keeping the DAC reference running while EN is low, or a start-up wait of about 150 us, which would break the 40 us from enable to READY.
-
-## Run
-
-Transient at each corner with the bias, the DAC at code 0 and fold loads, EN low from 20 us to 60 us: foldn current within 2 % of its final value at 162 us (tt), 214 us (ss_cold) and 111 us (ff_hot).
+The bias now sinks 200 nA into the master, which has a third of the unit length and the width that keeps Iu at 1.56 nA at tt, so the line's time constant is near 1 us. A start assist in the bias senses the line with a copy of the master and pulls it down while that copy carries less than half of its working current. With the cd pull-down of the bias the trim current is within 2 % of its final value 5 us after EN at tt and within 0.8 % 7 us after EN at ss_cold, and within 0.1 % by 10 us at both (dacstart runs). The master and its sink add about 0.37 uA to the channel.

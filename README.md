@@ -1,0 +1,68 @@
+# UNAMUX
+
+UNAMUX is an eight-input analog monitor multiplexer with a self-calibrating buffer for the always-on telemetry domain of a processor or accelerator die, on IHP SG13G2. It routes supply taps and thermal-diode voltages to a shared housekeeping ADC. The buffer is a two-stage Miller OTA whose input pair is bulk-driven (two sg13_lv pMOS, each in its own n-well, driven on their wells), folded into a composite self-cascode load. A 7-bit trim DAC and a StrongARM comparator, sequenced by a SystemVerilog SAR, trim the buffer's offset at every enable. The core runs from VDD (1.08 to 1.32 V), the sg13_hv switch gates from VDDIO (3.0 to 3.6 V), over -20 to 105 C.
+
+```
+ IN0 --[SW0]--+                            S_FB
+ ...          +--- MUXO ----+-- INP    +----[ ]----+
+ IN7 --[SW7]--+      |      |          |           |
+                     +--[S_SHORT]-- INN+  bulk-driven OTA  +---- OUT -> ADC (2 pF)
+                                       |  folded self-cascode load |   |
+                        unamux_dac --> |  fold nodes, Cc + Rz      |  C_AC
+                        unamux_bias -> |  Cc lift switch           | StrongARM <- VMID
+ EN, CLK, SEL[2:0] --> unamux_cal (SystemVerilog, d_cosim in ngspice)
+                       --> switches, trim code, Cc lift, C_AC reset, strobe, READY
+```
+
+## 1 Results
+
+The table below is the sign-off of the channel on transistors (schematic with estimated well and wire loads), from RESULTS_RUN. A row marked pending stands in `signoff/pending` with its reason.
+
+RESULTS_TABLE
+
+## 2 Commands
+
+The main job runs the whole channel at the typical corner (enable, calibration on 0.6 V, all eight channels) and prints its figures:
+
+```
+make channel
+```
+
+The tests that CI runs (build from source, pytest, `signoff run` on every configuration in `signoff/`, then the pending list):
+
+```
+make check
+```
+
+The project needs the sign-off command `signoff`, installed on the machine with ngspice 45, Icarus Verilog 13 and the IHP SG13G2 kit under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+## 3 Ports
+
+The IP top is `unamux` in `cells/unamux.spice`. Its ports are listed below.
+
+| Port | Dir | Domain | Function |
+|------|-----|--------|----------|
+| VDD | supply | core | 1.08 to 1.32 V |
+| VDDIO | supply | I/O | 3.0 to 3.6 V, level shifters and switch gates only |
+| VSS | ground | | shared by both domains |
+| IN0..IN7 | in | analog | 0.25 to 0.9 V from 20 kOhm; any level from VSS to VDD is harmless |
+| OUT | out | analog | buffered channel, 1 to 3 pF load |
+| SEL[2:0] | in | core | channel; captured when the bits start, and applied again from the final step on |
+| EN | in | core | high runs, low powers down and resets the logic at once |
+| CLK | in | core | 1 MHz calibration clock, may stop once READY is high |
+| READY | out | core | high once OUT is calibrated and settled, cleared at once by EN low or power-on reset |
+
+The selected channel must stay within 0.25 to 0.9 V from EN rising to READY, because the calibration measures the offset on it. If it did not, EN must be pulsed low again. A change of SEL after READY needs the settling time of the settle row before OUT is valid.
+
+## 4 Layout of the project
+
+| Path | Contents |
+|------|----------|
+| cells/ | one hand-written leaf subcircuit a file; unamux_mux, unamux_core and unamux only instantiate leaves |
+| rtl/, tb/ | calibration logic, its d_cosim wrapper, the Icarus reset bench |
+| benches/ | ngspice decks, one a row group; benches/lib holds their fixtures |
+| tools/gmid.py | gm/ID, gmb/ID and junction-current tables over VBS (`make gmid`) |
+| tools/measure.py | figures of the benches from their wrdata files |
+| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| tests/ | pytest for the tools, tests/cases, and deliberate fault patches in tests/faults |
+| doc/ | design review, design failure notes |
