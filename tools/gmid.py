@@ -23,6 +23,8 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
+
 
 class GmidError(RuntimeError):
     """A sweep that did not run, or an output that cannot be trusted."""
@@ -120,24 +122,17 @@ def read_wrdata(path, rows, columns):
     path = Path(path)
     if not path.is_file():
         raise GmidError(f"{path}: ngspice wrote no output")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].split() or not lines[0].split()[0].endswith("sweep"):
-        raise GmidError(f"{path}: no vector-name header")
-    data = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != columns:
-            raise GmidError(f"{path}:{number}: {len(words)} columns, expected {columns}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError as error:
-            raise GmidError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise GmidError(f"{path}:{number}: a value is not finite")
-        data.append(values)
+    header = path.read_text().split("\n", 1)[0].split()
+    if not header or not header[0].endswith("sweep") or len(header) != columns:
+        raise GmidError(f"{path}: no vector-name header of {columns} columns")
+    try:
+        table = measure.read_wrdata(path, (), "op" if rows == 1 else "dc")
+    except measure.MeasureError as error:
+        raise GmidError(str(error)) from None
+    data = np.column_stack([table[name.lower()] for name in header])
     if len(data) != rows:
         raise GmidError(f"{path}: {len(data)} rows, expected {rows}")
-    return np.array(data)
+    return data
 
 
 def tabulate(device, grid, length, folder):
