@@ -16,9 +16,34 @@ UNAMUX is an eight-input analog monitor multiplexer with a self-calibrating buff
 
 ## 1 Results
 
-The table below is the sign-off of the channel on transistors (schematic with estimated well and wire loads), from RESULTS_RUN. A row marked pending stands in `signoff/pending` with its reason.
+The table below is the sign-off of the channel on transistors (schematic with estimated well and wire loads), from the CI run of commit fd51023 (`.ci/run` on a clean clone, 15 minutes on 8 cores). A row marked pending stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|-----|-------|--------------|-------|--------|
+| channel_tt, every channel after calibration, abs(OUT - IN) | 3.1 mV max | 0.084 mV | tt | met |
+| channel, the same at every corner | 3.1 mV max | 0.50 mV | ff_hot | met |
+| offset_cal, offset after calibration at 0.6 V, three seeds | 1 mV max | 0.149 mV | tt, seed 1 | met |
+| pretrim_offset, sigma of 30 samples (reported) | none | 1.69 mV | tt | reported |
+| trim_cover, pre-trim sigma over trim half-range | 0.2222 max | 0.110 | ss_cold | met |
+| gain_error, 0.25 to 0.9 V | 0.6 % max | 0.086 % | ff_hot | met |
+| settle, 0.25 to 0.9 V and back, 1 mV, 2 pF, 20 kOhm | 5 us max | 2.06 us | ss_cold | met |
+| phase_margin, 1 and 3 pF, inputs 0.25, 0.6, 0.9 V | 50 deg min | 54.2 deg | ff_hot, 3 pF | met |
+| ready, EN to calibrated output within 1 mV | 40 us max | 36.5 us | ss_cold | met |
+| core_current after calibration | 18 uA max | 15.3 uA | tt | met |
+| off_channels, seven at the opposite rail, 105 C | 0.5 mV max | 0.0016 mV | ff_hot | met |
+| noise, 10 Hz to 100 kHz, from .noise (stretch) | 80 uVrms max | 96.7 uVrms | ss_cold | missed, gates nothing |
+| reference_start, 1 and 100 us ramps | 0.98 to 1.02 | 1.000 | every corner | met |
+| logic_reset, unknown outputs after reset in Icarus | 0 max | 0 | none | met |
+| logic_bench, self-checking bench of the logic | 0 max | not built | none | pending |
+| model_gain_error, drift, cal_yield | see limits | not built | none | pending |
+| flow_setup, flow_hold, flow_violations | see limits | not built | none | pending |
+| ota_area (reported) | none | no layout | none | pending |
+| phase_a_recovery (own), OUT from a rail to 0.1 mV | 2 us max | 1.90 us | ss_cold | met |
+| por_vdd, por_vddio, por_steady (own), ramps of 1 and 100 us in both orders | 1.0 V, 2.5 V min, no fall | 1.08 V, 2.57 V, 0 | ss_cold, ff_hot | met |
+| reference_start_time (own), 1 us ramp | 5 us max | 0.87 us | ss_cold | met |
+| dac_start (own), EN to trim current within 0.5 % | 10 us max | 7.5 us | ss_cold | met |
+
+Every figure above comes from the schematic (no layout is drawn yet), with the estimated well-to-substrate capacitance of each input well (0.1 pF) and wire loads at the block ports. The gain, settle, loop and noise benches reached their operating point only through ngspice's transient fallback, which signoff notes; a node may then be left unsettled there, and this was not checked further. The last line of the run was SIGNOFF OPEN.
 
 ## 2 Commands
 
