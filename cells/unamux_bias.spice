@@ -157,7 +157,7 @@ xanorp1    assist_p assist_y vdd vdd   sg13_lv_pmos w=0.5u l=0.13u    $ NOR of a
 xanorp2    assist_g enb assist_p vdd   sg13_lv_pmos w=0.5u l=0.13u    $ as xanorp1
 xanorn1    assist_g assist_y vss vss   sg13_lv_nmos w=0.3u l=0.13u    $ as xanorp1
 xanorn2    assist_g enb vss vss        sg13_lv_nmos w=0.3u l=0.13u    $ as xanorp1
-xassist    idac assist_g vss vss       sg13_lv_nmos w=0.15u l=6u       $ pull-down, a few uA, off before the line overshoots far
+xassist    idac assist_g vss vss       sg13_lv_nmos w=0.15u l=6u       $ weak pull-down; the line still overshoots to about 3 times its current for 1 us
 
 * CTAT loop start
 * EN low leaves cd at VDD, and the 27 nA sink alone took 10 us at ss_cold to
@@ -165,7 +165,7 @@ xassist    idac assist_g vss vss       sg13_lv_nmos w=0.15u l=6u       $ pull-do
 * it. Until the start-up flag rises, a pull-down moves cd to its working point.
 xsenseb_p  senseb sense vdd vdd        sg13_lv_pmos w=0.3u l=0.13u    $ inverter of the start-up flag
 xsenseb_n  senseb sense vss vss        sg13_lv_nmos w=0.15u l=0.13u   $ inverter of the start-up flag
-xcd_kick   cd en cdk vss               sg13_lv_nmos w=0.3u l=1u       $ about 2 uA, cd down in tens of ns
+xcd_kick   cd en cdk vss               sg13_lv_nmos w=0.3u l=1u       $ cd down within 50 ns at ss_cold
 xcd_kicks  cdk senseb vss vss          sg13_lv_nmos w=0.3u l=1u       $ on only while the start-up flag is low
 
 * power-down

@@ -150,7 +150,15 @@ def channel_figures(columns, vdd, slot_margin=0.05e-6):
     # slots: runs of one SEL value after READY, each judged just before it ends
     changes = [index + 1 for index in np.nonzero(np.diff(code))[0] if time[index + 1] > ready]
     bounds = [ready] + [float(time[index]) for index in changes] + [float(time[-1])]
-    errors, settled = {}, None
+
+    # READY counts once OUT is within 1 mV of the channel calibrated on, which
+    # is the one selected until the first SEL change after READY
+    calibrated = int(code[np.searchsorted(time, ready)])
+    moment = bounds[1] - slot_margin
+    target = value_at(time, columns[f"v(src{calibrated})"], moment)
+    settled = settle_time(time, columns["v(out)"], target, 1e-3, enable, moment)
+
+    errors = {}
     for number, (start, stop) in enumerate(zip(bounds, bounds[1:])):
         if stop - start < 1e-6:
             continue
@@ -158,9 +166,6 @@ def channel_figures(columns, vdd, slot_margin=0.05e-6):
         moment = stop - slot_margin
         error = value_at(time, columns["v(out)"], moment) - value_at(time, columns[f"v(src{channel})"], moment)
         errors[f"{number}:in{channel}"] = error * 1e3
-        if settled is None:
-            target = value_at(time, columns[f"v(src{channel})"], moment)
-            settled = settle_time(time, columns["v(out)"], target, 1e-3, enable, moment)
     if len(errors) < 8:
         raise MeasureError(f"only {len(errors)} channel slots of 1 us or more after READY")
     name, error_mv = worst(errors)

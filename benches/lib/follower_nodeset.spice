@@ -1,9 +1,9 @@
 * ============================================================================
 * follower_nodeset.spice     operating-point seeds for a follower named xdut
 * ============================================================================
-* The comparator's latch is bistable and the reference has a zero-current
-* state, so an operating point of the whole core often failed at ss_cold
-* under mismatch. These seeds start it near the working state.
+* Seeds near the working state for the operating points of the gain and
+* offchan benches, because the comparator's latch is bistable and the
+* reference has a zero-current state.
 .nodeset v(xdut.xdriven.xcore.xcomp.q)=0 v(xdut.xdriven.xcore.xcomp.qb)={vdd}
 +        v(xdut.xdriven.xcore.xbias.sense)={vdd} v(xdut.xdriven.xcore.xbias.gn)=0.30
 +        v(xdut.xdriven.xcore.xbias.gp)={vdd-0.30} v(xdut.xdriven.xcore.xbias.cg)={vdd-0.26}
