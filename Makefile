@@ -11,8 +11,10 @@ RTL     := rtl/unamux_cal.sv
 COSIM   := $(BUILD)/rtl/unamux_cal.vvp
 RESET   := $(BUILD)/rtl/unamux_cal_reset_tb.vvp
 TABLES  := $(BUILD)/gmid/summary_tt.csv
+OTA_GDS := $(BUILD)/layout/unamux_ota.gds
+OTA_PNG := doc/unamux_ota_layout.png
 
-.PHONY: all rtl gmid test logic-reset channel signoff pending check clean
+.PHONY: all rtl gmid layout layout-png test logic-reset channel crossings signoff pending check clean
 
 all: rtl gmid
 
@@ -43,6 +45,18 @@ $(TABLES): tools/gmid.py
 	$(PYTHON) tools/gmid.py tables --out $(BUILD)/gmid --work $(BUILD)/gmid/work --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
+# OTA layout
+# ----------------------------------------------------------------------------
+
+layout: $(OTA_GDS)
+
+$(OTA_GDS): layout/unamux_ota.py layout/pcell.py cells/unamux_ota.spice
+	$(PYTHON) layout/unamux_ota.py --out $@
+
+layout-png: $(OTA_GDS)
+	klayout -zz -r layout/plot_layout.py -rd gds=$(OTA_GDS) -rd png=$(OTA_PNG)
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -52,7 +66,19 @@ test:
 channel: all
 	signoff sim signoff/unamux.toml channel --corner tt
 
-signoff: all
+# Each block's shortest bench at the corners that the sign-off does not hold,
+# outside CI; one log a run in build/crossings.
+CROSS_BENCHES := switch switch_unpowered refstart por dac_start dac comp loop
+CROSS_CORNERS := sf_cold fs_cold ff_hot_low ss_cold_bcs ss_cold_io_low ff_hot_wcs
+
+crossings: all layout
+	@mkdir -p $(BUILD)/crossings
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do echo $$bench $$corner; done; done | \
+	xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out $(BUILD)/crossings/$$0_$$1 \
+	    > $(BUILD)/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	@grep -h "^row" $(BUILD)/crossings/*.log
+
+signoff: all layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) -s pending; exit $$status
 

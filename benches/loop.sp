@@ -31,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Tian's loop gain from two injections, at inputs across the range; one file
-* an input, judged by tools/measure.py
+* an input, judged by tools/measure.py with the operating point's OUT - IN
 let inputs = vector(3)
 let inputs[0] = 0.25
 let inputs[1] = 0.6
@@ -41,6 +41,11 @@ while k < 3
   let vset = inputs[k]
   alterparam vin = $&vset
   reset
+  op
+  let op_error = v(out) - v(src)
+  set index = $&k
+  wrdata loop_op$index op_error
+  destroy all
   alter vinj acmag = 1
   alter iinj acmag = 0
   ac dec 20 1 100meg
@@ -57,7 +62,6 @@ while k < 3
   let tloop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
   let tre = real(tloop)
   let tim = imag(tloop)
-  set index = $&k
   wrdata loop$index tre tim
   destroy all
   let k = k + 1

@@ -29,6 +29,13 @@ cadc out 0 2p
 
 .control
 set noaskquit
+
+* the operating point that the noise is taken at must be the working one
+op
+let op_error_mv = abs(v(out) - v(src))*1e3
+echo "op_error_mv = $&op_error_mv"
+destroy all
+
 noise v(out) vin dec 20 10 100k
 setplot noise1
 * 20 points a decade from 10 Hz, so points 40 and 60 are 1 kHz and 10 kHz

@@ -1,4 +1,4 @@
-UNAMUX whole channel with mismatch: calibrate on 0.6 V, then |out - in|
+UNAMUX whole channel with mismatch: calibrate on channel 4, then |out - in|
 * ============================================================================
 * offset_cal.sp     offset after power-up calibration
 * ============================================================================
@@ -10,16 +10,20 @@ vdd   vdd   0 pwl(0 0 1u {vdd})
 vddio vddio 0 pwl(0 0 1u {vddio})
 vhost host  0 pwl(0 0 1u {vdd})
 
-vsrc  src  0 0.6
-vpark park 0 0.6
+* The other channels sit at the ends of the range, so a calibration on a
+* wrong channel shows as an offset of tenths of a volt.
+.param level = 0.6
+vsrc  src  0 {level}
+vlow  low  0 0.25
+vhigh high 0 0.9
 rsrc src  in4 20k
-rp0  park in0 20k
-rp1  park in1 20k
-rp2  park in2 20k
-rp3  park in3 20k
-rp5  park in5 20k
-rp6  park in6 20k
-rp7  park in7 20k
+rp0  low  in0 20k
+rp1  high in1 20k
+rp2  low  in2 20k
+rp3  high in3 20k
+rp5  low  in5 20k
+rp6  high in6 20k
+rp7  low  in7 20k
 
 ven  en_h  0 pwl(0 0 5u 0 5.001u {vdd})
 vclk clk_h 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)

@@ -6,13 +6,14 @@ UNAMUX phase-A recovery of the buffer from a railed trial
 .include benches/lib/driven.spice
 
 .param prior = 0
+.param vin   = 0.6
 
 * Supplies ramp up from zero; the bias and the DAC settle before 10 us.
 vdd   vdd   0 pwl(0 0 1u {vdd})
 vddio vddio 0 pwl(0 0 1u {vddio})
 vhost host  0 pwl(0 0 1u {vdd})
 
-vsrc  src  0 0.6
+vsrc  src  0 {vin}
 vpark park 0 0.6
 rsrc src  in4 20k
 rp0  park in0 20k
@@ -40,19 +41,30 @@ vcc cc 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 15.5u 0 15.501u {vdd})
 vfbpre fbpre 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 xor_fb fbany fb fbpre host 0 sg13g2_or2_1
 
+* The comparator loads OUT as in the channel: its divider is on and its
+* coupling node is held at VMID whenever S_FB is closed. The half-LSB cell
+* is on, as it is through every bit.
 xdut in0 in1 in2 in3 in4 in5 in6 in7 out 0 0 0 0 host 0 0 0
-+    fbany short cc 0 0 0 0 c0 c1 c2 c3 c4 c5 c6 host host vdd vddio 0 unamux_driven
++    fbany short cc fbany 0 host host c0 c1 c2 c3 c4 c5 c6 host host vdd vddio 0 unamux_driven
 cadc out 0 2p
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(fb)
-tran 2n 22u
-wrdata phase_a0 v(out) v(fb)
-alterparam prior = 127
-reset
-tran 2n 22u
-wrdata phase_a1 v(out) v(fb)
+
+* four cases: the trial railed OUT low (code 0) or high (code 127), on a
+* channel at 0.6 V and at 0.25 V; one file a case, judged by tools/measure.py
+foreach case 0 1 2 3
+  let prior = 127 * ($case % 2)
+  let level = 0.6 - 0.35 * floor($case / 2)
+  set prior = $&prior
+  set level = $&level
+  alterparam prior = $prior
+  alterparam vin = $level
+  reset
+  tran 2n 22u
+  wrdata phase_a$case v(out) v(fb) v(src)
+  destroy all
+end
 .endc
 .end

@@ -1,6 +1,6 @@
-por testbench: power-on reset release on supply ramps in both orders
+por testbench: power-on reset release on supply ramps and hold after it
 * ============================================================================
-* por.sp     power-on reset release on VDD and VDDIO ramps
+* por.sp     power-on reset on supply ramps and VDD steps
 * ============================================================================
 .include cells/unamux_bias.spice
 
@@ -8,11 +8,17 @@ por testbench: power-on reset release on supply ramps in both orders
 .param ramp_io_us  = 100
 .param io_first    = 0
 
+* ---- disturbance after release, zero in the ramp cases ----
+.param step        = 0
+.param ripple      = 0
+
 * ---- ramps: the second supply starts 10 us after the first is up ----
 .param start_vdd_us = {io_first ? 2 + ramp_io_us + 10 : 2}
 .param start_io_us  = {io_first ? 2 : 2 + ramp_vdd_us + 10}
 vdd      vdd_src 0 pwl(0 0 {start_vdd_us*1u} 0 {(start_vdd_us + ramp_vdd_us)*1u} {vdd})
-rdd      vdd_src vdd   2
+vstep    vdd_step vdd_src pwl(0 0 40u 0 45u {step} 60u {step} 65u 0 80u 0 85u {-step} 100u {-step} 105u 0)
+vripple  vdd_rip vdd_step sin(0 {ripple} 100k 130u)
+rdd      vdd_rip vdd   2
 vio      io_src  0 pwl(0 0 {start_io_us*1u} 0 {(start_io_us + ramp_io_us)*1u} {vddio})
 rio      io_src  vddio 2
 
@@ -46,6 +52,16 @@ foreach case 0 1 2 3 4 5 6 7
   wrdata por$case v(vdd) v(vddio) v(por_n)
   destroy all
 end
-.endc
+
+* after a release on 1 us ramps: VDD 50 mV up and back, 50 mV down and
+* back, each in 5 us, then a ripple of 20 mV amplitude at 100 kHz
+alterparam ramp_vdd_us = 1
+alterparam ramp_io_us = 1
+alterparam io_first = 0
+alterparam step = 0.05
+alterparam ripple = 0.02
+reset
+tran 20n 240u
+wrdata por_disturb v(vdd) v(vddio) v(por_n) v(xdut.rising)
 .endc
 .end

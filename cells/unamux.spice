@@ -52,6 +52,10 @@ xout_strobe strobe   q_strobe vdd vss sg13g2_buf_1
 xout_half   half     q_half   vdd vss sg13g2_buf_1
 xout_div    div_en   q_div    vdd vss sg13g2_buf_1
 xout_ready  ready    q_ready  vdd vss sg13g2_buf_1
+* While VDD is under the nMOS threshold, the buffer's pMOS couples an open
+* READY up with the supply (0.19 V at 0.27 V on a 1 us ramp). The capacitor
+* holds it under 30 mV with no load outside.
+xcready     ready    vss      cap_cmim w=4u l=4u $ 24 fF, ten times the buffer's coupling
 xout_code0  code0    q_code0  vdd vss sg13g2_buf_1
 xout_code1  code1    q_code1  vdd vss sg13g2_buf_1
 xout_code2  code2    q_code2  vdd vss sg13g2_buf_1

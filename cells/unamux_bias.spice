@@ -16,7 +16,7 @@ xenb_n     enb en vss vss              sg13_lv_nmos w=0.3u l=0.13u    $ logic in
 * about 69 mV, so the current follows 1/R and the OTA's gm stays constant.
 * Each pair unit has its well on rs to keep the body effect out of that law.
 
-* diode and pair
+* diode and pair, units generated (gen_bias_units.py pair)
 xdiode     gp gp vdd vdd               sg13_lv_pmos w=24u l=1u ng=4   $ gm/ID 29 /V at 0.5 uA, 21 nA/um
 xres       vdd rs vss                  rhigh        w=1u l=93u b=0    $ 137 kOhm at tt for 0.5 uA
 xpair1     pd gp rs rs                 sg13_lv_pmos w=24u l=1u ng=4   $ unit of eight, gm/ID 31 /V, 2.6 nA/um
@@ -71,7 +71,7 @@ xcsense    sense vss                   cap_cmim     w=6u l=6u         $ 54 fF, c
 * VSG of xctat_a appears across xctat_r, a CTAT voltage over rhigh. One finger
 * copy of the diode adds the PTAT share. The sum over rhigh is near flat with a
 * small PTAT tilt, so idac follows 1/R like the OTA pair's gmb. The sum diode is
-* sixteen units.
+* sixteen units, printed by tools/gen_bias_units.py (group sum).
 
 * CTAT loop
 xctat_r    vdd cg vss                  rhigh        w=0.5u l=565u b=0 $ 1.84 MOhm, 0.14 uA at VSG 0.26 V
@@ -118,7 +118,8 @@ xsum15b    s15 sum vss vss             sg13_lv_nmos w=0.5u l=8u       $ unit bot
 xsum16t    sum sum s16 vss             sg13_lv_nmos w=2u l=2u         $ unit top, gm/ID 31 /V at 16 nA
 xsum16b    s16 sum vss vss             sg13_lv_nmos w=0.5u l=8u       $ unit bottom, gm/ID 24 /V
 * The DAC master's gate carries all 128 unit gates, about 6 pF, so idac is
-* twelve units (200 nA) to bring its time constant near 1 us.
+* twelve units (200 nA) to bring its time constant near 1 us, generated
+* (gen_bias_units.py idac).
 xidac1t    idac_m sum so1 vss          sg13_lv_nmos w=2u l=2u         $ output unit of twelve, 200 nA in all
 xidac1b    so1 sum vss vss             sg13_lv_nmos w=0.5u l=8u       $ unit bottom
 xidac2t    idac_m sum so2 vss          sg13_lv_nmos w=2u l=2u         $ output unit of twelve, 200 nA in all
@@ -149,14 +150,18 @@ xidac_sw   idac enb idac_m vdd         sg13_lv_pmos w=2u l=0.5u       $ switch, 
 * After EN the idac line slews down from VDD at only 200 nA over 6 pF. A copy
 * of the master senses the line, and while its current is under half of the
 * operating value a pull-down helps, so the line is near its operating point
-* within about 1 us and the last part settles linearly.
+* within about 1 us and the last part settles linearly. The VDD flag also
+* holds the assist off, because below about 0.75 V at ss_cold the starved sum
+* current kept the sense copy near its threshold and the assist toggled.
 xasense    assist_y idac vdd vdd       sg13_lv_pmos w=9.4u l=5u       $ a sixth of the DAC master, 34 nA at the operating point
 xasinkt    assist_y sum sa vss         sg13_lv_nmos w=2u l=2u         $ one sum unit, 17 nA, half of the sense copy
 xasinkb    sa sum vss vss              sg13_lv_nmos w=0.5u l=8u       $ unit bottom
-xanorp1    assist_p assist_y vdd vdd   sg13_lv_pmos w=0.5u l=0.13u    $ NOR of assist_y and enb, logic sizes
-xanorp2    assist_g enb assist_p vdd   sg13_lv_pmos w=0.5u l=0.13u    $ as xanorp1
+xanorp1    assist_p assist_y vdd vdd   sg13_lv_pmos w=0.5u l=0.13u    $ NOR of assist_y, enb and vflag, logic sizes
+xanorp2    assist_q enb assist_p vdd   sg13_lv_pmos w=0.5u l=0.13u    $ as xanorp1
+xanorp3    assist_g vflag assist_q vdd sg13_lv_pmos w=0.5u l=0.13u    $ as xanorp1
 xanorn1    assist_g assist_y vss vss   sg13_lv_nmos w=0.3u l=0.13u    $ as xanorp1
 xanorn2    assist_g enb vss vss        sg13_lv_nmos w=0.3u l=0.13u    $ as xanorp1
+xanorn3    assist_g vflag vss vss      sg13_lv_nmos w=0.3u l=0.13u    $ as xanorp1
 xassist    idac assist_g vss vss       sg13_lv_nmos w=0.15u l=6u       $ weak pull-down; the line still overshoots to about 3 times its current for 1 us
 
 * CTAT loop start
@@ -212,7 +217,7 @@ xiotap_off iotap enb vss vss           sg13_lv_nmos w=0.3u l=0.13u    $ grounds 
 * so it settles within microseconds of the ramp's end. A bare diode left a 1/t
 * tail of about 30 us.
 
-* flat reference, a copy of xctat_b
+* flat reference, a copy of xctat_b, units generated (gen_bias_units.py sref)
 xslope_rp  sref cd cg cg               sg13_lv_pmos w=0.5u l=1u       $ 1/8 of xctat_b, 19 nA
 xsref1t    sref sref sr1 vss           sg13_lv_nmos w=0.6u l=2u       $ unit top, gm/ID 31 /V at 4.7 nA
 xsref1b    sr1 sref vss vss            sg13_lv_nmos w=0.15u l=16u     $ unit bottom, gm/ID 19 /V
@@ -223,28 +228,31 @@ xsref3b    sr3 sref vss vss            sg13_lv_nmos w=0.15u l=16u     $ unit bot
 xsref4t    sref sref sr4 vss           sg13_lv_nmos w=0.6u l=2u       $ unit top, gm/ID 31 /V at 4.7 nA
 xsref4b    sr4 sref vss vss            sg13_lv_nmos w=0.15u l=16u     $ unit bottom, gm/ID 19 /V
 
-* clamp, four units
-xclamp1    slope slope vdd vdd         sg13_lv_pmos w=0.5u l=1u       $ unit, gm/ID 31 /V at 1.3 nA
-xclamp2    slope slope vdd vdd         sg13_lv_pmos w=0.5u l=1u       $ unit, gm/ID 31 /V at 1.3 nA
-xclamp3    slope slope vdd vdd         sg13_lv_pmos w=0.5u l=1u       $ unit, gm/ID 31 /V at 1.3 nA
-xclamp4    slope slope vdd vdd         sg13_lv_pmos w=0.5u l=1u       $ unit, gm/ID 31 /V at 1.3 nA
+* clamp, four units, generated (gen_bias_units.py clamp)
+xclamp1    slope slope vdd vdd         sg13_lv_pmos w=1u l=2u         $ unit, gm/ID 31 /V at 1.3 nA
+xclamp2    slope slope vdd vdd         sg13_lv_pmos w=1u l=2u         $ unit, gm/ID 31 /V at 1.3 nA
+xclamp3    slope slope vdd vdd         sg13_lv_pmos w=1u l=2u         $ unit, gm/ID 31 /V at 1.3 nA
+xclamp4    slope slope vdd vdd         sg13_lv_pmos w=1u l=2u         $ unit, gm/ID 31 /V at 1.3 nA
 xslope_bt  slope sref sb vss           sg13_lv_nmos w=0.6u l=2u       $ standing 5 nA, one sref unit
-xslope_bb  sb sref vss vss             sg13_lv_nmos w=0.15u l=16u     $ unit bottom
+xslope_bb  sb sref vss vss             sg13_lv_nmos w=0.3u l=32u      $ unit bottom
 xcslope    slope vss                   cap_cmim     w=14u l=14u       $ 294 fF, 3.2 nA at 10.8 mV/us
 
-* copy, three units, against one sink unit
-xcopy1     rising slope vdd vdd        sg13_lv_pmos w=0.5u l=1u       $ unit of the clamp
-xcopy2     rising slope vdd vdd        sg13_lv_pmos w=0.5u l=1u       $ unit of the clamp
-xcopy3     rising slope vdd vdd        sg13_lv_pmos w=0.5u l=1u       $ unit of the clamp
+* copy, three units against one sink unit, generated (gen_bias_units.py copy)
+xcopy1     rising slope vdd vdd        sg13_lv_pmos w=1u l=2u         $ unit of the clamp
+xcopy2     rising slope vdd vdd        sg13_lv_pmos w=1u l=2u         $ unit of the clamp
+xcopy3     rising slope vdd vdd        sg13_lv_pmos w=1u l=2u         $ unit of the clamp
 xrise_t    rising sref rt vss          sg13_lv_nmos w=0.6u l=2u       $ one sref unit
-xrise_b    rt sref vss vss             sg13_lv_nmos w=0.15u l=16u     $ unit bottom
+xrise_b    rt sref vss vss             sg13_lv_nmos w=0.3u l=32u      $ unit bottom
 xslope_off rising enb vss vss          sg13_lv_nmos w=0.3u l=0.13u    $ holds rising low while EN is low
 
 * ----------------------------------------------------------------------------
 * Release logic
 * ----------------------------------------------------------------------------
-* por_n is high when sense is high, both supply flags are low, rising is low
-* and EN is high.
+* por_n is high when sense is high, both supply flags are low, EN is high and
+* rising is low or disarmed. The first release disarms the rising detector,
+* because a supply step of tens of millivolts after release would otherwise
+* reset the logic. EN low or a supply flag arms it again, so the level
+* detectors alone act as the brown-out reset.
 
 * supply_ok = NOR(vflag, ioflag)
 xn1p1      n1a vflag vdd vdd           sg13_lv_pmos w=0.6u l=0.13u    $ NOR stack, twice the nMOS width
@@ -252,10 +260,28 @@ xn1p2      supply_ok ioflag n1a vdd    sg13_lv_pmos w=0.6u l=0.13u    $ NOR stac
 xn1n1      supply_ok vflag vss vss     sg13_lv_nmos w=0.3u l=0.13u    $ minimum
 xn1n2      supply_ok ioflag vss vss    sg13_lv_nmos w=0.3u l=0.13u    $ minimum
 
-* steady = NOR(rising, enb)
-xn2p1      n2a rising vdd vdd          sg13_lv_pmos w=0.6u l=0.13u    $ NOR stack, twice the nMOS width
-xn2p2      steady enb n2a vdd          sg13_lv_pmos w=0.6u l=0.13u    $ NOR stack
-xn2n1      steady rising vss vss       sg13_lv_nmos w=0.3u l=0.13u    $ minimum
+* clear = NAND(supply_ok, en)
+xclr_p1    clear supply_ok vdd vdd     sg13_lv_pmos w=0.3u l=0.13u    $ minimum
+xclr_p2    clear en vdd vdd            sg13_lv_pmos w=0.3u l=0.13u    $ minimum
+xclr_n1    clear supply_ok c1 vss      sg13_lv_nmos w=0.6u l=0.13u    $ NAND stack
+xclr_n2    c1 en vss vss               sg13_lv_nmos w=0.6u l=0.13u    $ NAND stack
+
+* disarm latch, reset-dominant: released = NOR(clear, armed), armed = NOR(por_n, released)
+xrel_p1    r1 clear vdd vdd            sg13_lv_pmos w=0.6u l=0.13u    $ NOR stack
+xrel_p2    released armed r1 vdd       sg13_lv_pmos w=0.6u l=0.13u    $ NOR stack
+xrel_n1    released clear vss vss      sg13_lv_nmos w=0.3u l=0.13u    $ minimum
+xrel_n2    released armed vss vss      sg13_lv_nmos w=0.3u l=0.13u    $ minimum
+xarm_p1    a1 por_n vdd vdd            sg13_lv_pmos w=0.6u l=0.13u    $ NOR stack
+xarm_p2    armed released a1 vdd       sg13_lv_pmos w=0.6u l=0.13u    $ NOR stack
+xarm_n1    armed por_n vss vss         sg13_lv_nmos w=0.3u l=0.13u    $ minimum
+xarm_n2    armed released vss vss      sg13_lv_nmos w=0.3u l=0.13u    $ minimum
+
+* steady = NOR(enb, AND(rising, armed))
+xn2p1      n2a rising vdd vdd          sg13_lv_pmos w=0.6u l=0.13u    $ stack with xn2p2
+xn2p1a     n2a armed vdd vdd           sg13_lv_pmos w=0.6u l=0.13u    $ beside xn2p1
+xn2p2      steady enb n2a vdd          sg13_lv_pmos w=0.6u l=0.13u    $ stack
+xn2n1      steady rising n2b vss       sg13_lv_nmos w=0.6u l=0.13u    $ AND stack
+xn2n1a     n2b armed vss vss           sg13_lv_nmos w=0.6u l=0.13u    $ AND stack
 xn2n2      steady enb vss vss          sg13_lv_nmos w=0.3u l=0.13u    $ minimum
 
 * release_b = NAND(sense, supply_ok, steady)

@@ -18,15 +18,17 @@ xbias  en iota idac por_n vdd vddio vss unamux_bias
 xcomp  out strobe cac_rst div_en dec vdd vss unamux_comp
 
 * ----------------------------------------------------------------------------
-* Estimated wire and well loads
+* Estimated well and wire loads
 * ----------------------------------------------------------------------------
-* The input wells' junctions to the substrate are not in the device model,
-* so their estimated capacitance stays here until the OTA is extracted.
+* The kit's extraction holds no n-well to substrate capacitance, so the input
+* wells' junctions stay as estimates. The kit's deep n-well diode model over
+* the drawn wells' area and perimeter gives 0.10 pF at 0.25 V and 0.086 pF at
+* 0.9 V, the nearest model the kit has. The routes between
+* the blocks are not drawn either. The fold nodes' wiring is in the OTA's
+* extracted netlist.
 cwell_p muxo  vss 0.1p
 cwell_n inn   vss 0.1p
 cw_muxo muxo  vss 40f
 cw_inn  inn   vss 15f
 cw_out  out   vss 60f
-cw_fold foldp vss 10f
-cw_foln foldn vss 10f
 .ends unamux_core

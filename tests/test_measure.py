@@ -64,6 +64,16 @@ def test_channel_known_answer(tmp_path):
     assert figures["idd_ua"] == pytest.approx(12.5, rel=1e-3)
 
 
+def test_ready_before_enable(tmp_path):
+    run = channel_run(ERRORS)
+    time = run["time"]
+    run["v(ready)"] = run["v(ready)"] + np.where((time > 0.2e-6) & (time < 0.3e-6), 0.19, 0.0)
+    figures = measure.channel_figures(measure.read_wrdata(write(tmp_path / "c.dat", run), ()), VDD)
+    assert figures["ready_powerup_v"] == pytest.approx(0.19, abs=1e-3)
+    assert measure.channel_figures(measure.read_wrdata(write(tmp_path / "d.dat", channel_run(ERRORS)), ()),
+                                   VDD)["ready_powerup_v"] == 0.0
+
+
 def test_ready_waits_for_output(tmp_path):
     run = channel_run(ERRORS, ready=3e-6, settle=6e-6)
     figures = measure.channel_figures(measure.read_wrdata(write(tmp_path / "c.dat", run), ()), VDD)
@@ -308,10 +318,14 @@ def two_pole_answer(gain, pole1, pole2):
 @pytest.mark.parametrize("second", [(2e6, 4e6, 8e6), (8e6, 4e6, 2e6)])
 def test_loop_worst_margin_both_orders(tmp_path, second):
     tables = {}
-    for value, pole2 in zip(measure.LOOP_INPUTS, second):
+    op_errors = (1.5e-3, -7.0e-3, 0.2e-3) if second[0] == 2e6 else (0.2e-3, -7.0e-3, 1.5e-3)
+    for value, pole2, error in zip(measure.LOOP_INPUTS, second, op_errors):
         path = two_pole(tmp_path / f"loop{value}.dat", 3000, 300, pole2)
         tables[value] = measure.read_wrdata(path, ("tre", "tim"), "ac")
+        write(tmp_path / f"op{value}", {"vdd": [VDD], "op_error": [error]})
+        tables[("op", value)] = measure.read_wrdata(tmp_path / f"op{value}", ("op_error",), "op")
     figures = measure.loop_figures(tables, VDD)
+    assert figures["op_error_mv"] == pytest.approx(7.0, abs=1e-6)
     crossing, margin = two_pole_answer(3000, 300, 2e6)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
     assert figures["ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.02)
@@ -341,28 +355,42 @@ def test_loop_missing_setting_fails(tmp_path):
 # Phase-A recovery
 # ----------------------------------------------------------------------------
 
-def recovery(path, rail, tau, delay=0.0):
+def recovery(path, rail, tau, level=0.6, delay=0.0):
     time = np.linspace(0, 22e-6, 11001)
     fb = np.where(time > 15.5e-6, VDD, 0.0)
     after = np.clip(time - 15.5e-6 - delay, 0, None)
-    out = np.where(time > 15.5e-6 + delay, 0.6 + (rail - 0.6) * np.exp(-after / tau), rail)
-    write(path, {"time": time, "v(out)": out, "v(fb)": fb})
+    out = np.where(time > 15.5e-6 + delay, level + (rail - level) * np.exp(-after / tau), rail)
+    write(path, {"time": time, "v(out)": out, "v(fb)": fb, "v(src)": np.full_like(time, level)})
     return path
 
 
-@pytest.mark.parametrize("taus", [(0.2e-6, 0.1e-6), (0.1e-6, 0.2e-6)])
+def phase_a_tables(tmp_path, taus, rails=(0.0, 1.2, 0.0, 1.2)):
+    levels = (0.6, 0.6, 0.25, 0.25)
+    return {case: measure.read_wrdata(recovery(tmp_path / f"a{index}", rails[index], taus[index], levels[index]),
+                                      ("v(fb)", "v(src)"), "tran")
+            for index, case in enumerate(measure.PHASE_A_CASES)}
+
+
+@pytest.mark.parametrize("taus", [(0.1e-6, 0.1e-6, 0.1e-6, 0.2e-6), (0.2e-6, 0.1e-6, 0.1e-6, 0.1e-6)])
 def test_phase_a_known_answer_both_orders(tmp_path, taus):
-    tables = {"low": measure.read_wrdata(recovery(tmp_path / "a0", 0.0, taus[0]), ("v(fb)",), "tran"),
-              "high": measure.read_wrdata(recovery(tmp_path / "a1", 1.2, taus[1]), ("v(fb)",), "tran")}
-    figures = measure.phase_a_figures(tables, VDD)
-    assert figures["recover_us"] == pytest.approx(0.2 * math.log(0.6 / 1e-4), abs=0.01)
-    assert figures["rail_low_v"] == pytest.approx(0.0, abs=0.01)
+    figures = measure.phase_a_figures(phase_a_tables(tmp_path, taus), VDD)
+    slow = taus.index(0.2e-6)
+    swing = abs((0.0, 1.2, 0.0, 1.2)[slow] - (0.6, 0.6, 0.25, 0.25)[slow])
+    assert figures["recover_us"] == pytest.approx(0.2 * math.log(swing / 1e-4), abs=0.01)
+    assert figures["rail_low_025_v"] == pytest.approx(0.0, abs=0.01)
+    assert figures["rail_high_025_v"] == pytest.approx(1.2, abs=0.01)
 
 
 def test_phase_a_without_rail_fails(tmp_path):
-    tables = {"low": measure.read_wrdata(recovery(tmp_path / "a0", 0.55, 0.1e-6), ("v(fb)",), "tran"),
-              "high": measure.read_wrdata(recovery(tmp_path / "a1", 1.2, 0.1e-6), ("v(fb)",), "tran")}
+    tables = phase_a_tables(tmp_path, (0.1e-6,) * 4, rails=(0.0, 1.2, 0.3, 1.2))
     with pytest.raises(measure.MeasureError, match="railed"):
+        measure.phase_a_figures(tables, VDD)
+
+
+def test_phase_a_off_its_input_fails(tmp_path):
+    tables = phase_a_tables(tmp_path, (0.1e-6,) * 4)
+    tables["high_025"]["v(src)"] = tables["high_025"]["v(src)"] + 0.2
+    with pytest.raises(measure.MeasureError, match="input"):
         measure.phase_a_figures(tables, VDD)
 
 
@@ -477,3 +505,142 @@ def test_dac_start_without_current_fails(tmp_path):
     path = dac_start_run(tmp_path / "dac_start", 1e-6, final=0.0)
     with pytest.raises(measure.MeasureError):
         measure.dac_start_figures(measure.read_wrdata(path, ("itrim",), "tran"), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Switch slices before VDD
+# ----------------------------------------------------------------------------
+
+def unpowered_run(path, fast_pa, slow_pa, ramp_pa=0.0, vddio_low=False):
+    """Two slices with constant currents while VDDIO is up and VDD is off, and a step during the VDD ramp."""
+    time = np.linspace(0, 230e-6, 23001)
+    vdd = np.clip((time - 120e-6) / 100e-6, 0, 1) * VDD
+    top = 0.9 if vddio_low else 3.3
+    fast = np.clip((time - 1e-6) / 1e-6, 0, 1) * top
+    slow = np.clip((time - 1e-6) / 100e-6, 0, 1) * top
+    ramp = (vdd > 0.06) & (vdd < VDD)
+    columns = {"time": time,
+               "i(vmfast)": np.where(ramp, -ramp_pa, -fast_pa) * 1e-12,
+               "i(vmslow)": np.where(ramp, -ramp_pa, -slow_pa) * 1e-12,
+               "v(vdd)": vdd, "v(viofast)": fast, "v(vioslow)": slow}
+    write(path, columns)
+    return path
+
+
+@pytest.mark.parametrize("currents", [(3.0, 17.0), (17.0, 3.0)])
+def test_switch_unpowered_known_answer_both_orders(tmp_path, currents):
+    path = unpowered_run(tmp_path / "switch_unpowered", *currents, ramp_pa=40.0)
+    figures = measure.switch_unpowered_figures(measure.read_wrdata(path, (), "tran"), VDD)
+    assert figures["unpowered_pa"] == pytest.approx(17.0, rel=0.02)
+    assert figures["ramp_pa"] == pytest.approx(40.0, rel=0.05)
+    assert figures["unpowered_fast_pa"] == pytest.approx(currents[0], rel=0.02)
+
+
+def test_switch_unpowered_without_vddio_fails(tmp_path):
+    path = unpowered_run(tmp_path / "switch_unpowered", 3.0, 3.0, vddio_low=True)
+    with pytest.raises(measure.MeasureError, match="VDDIO"):
+        measure.switch_unpowered_figures(measure.read_wrdata(path, (), "tran"), VDD)
+
+
+def test_switch_unpowered_vdd_first_fails(tmp_path):
+    columns = measure.read_wrdata(unpowered_run(tmp_path / "switch_unpowered", 3.0, 3.0), (), "tran")
+    columns["v(vdd)"] = np.full_like(columns["time"], VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.switch_unpowered_figures(columns, VDD)
+
+
+def resonant_loop(frequency, gain=3000, pole1=300, pole2=4e6, peak_hz=5e6, peak_q=25):
+    """Two-pole loop gain times a resonance that lifts it over unity again above the first crossing."""
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * peak_hz
+    base = gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+    return base * (s ** 2 + s * w0 / 2 + w0 ** 2) / (s ** 2 + s * w0 / peak_q + w0 ** 2)
+
+
+def test_loop_takes_worst_of_three_crossings(tmp_path):
+    coarse = np.logspace(0, 8, 1601)
+    loop = resonant_loop(coarse)
+    write(tmp_path / "loop", {"frequency": coarse, "tre": loop.real, "tim": loop.imag})
+    figures = measure.loop_margin(measure.read_wrdata(tmp_path / "loop", ("tre", "tim"), "ac"))
+
+    fine = np.logspace(0, 8, 4_000_001)
+    reference = resonant_loop(fine)
+    phase = np.degrees(np.unwrap(np.angle(reference)))
+    edges = np.nonzero(np.diff(np.sign(np.log(np.abs(reference)))))[0]
+    margins = [(180 + phase[index], fine[index]) for index in edges]
+    worst_margin, worst_frequency = min(margins)
+
+    assert figures["crossings"] == len(margins) == 3
+    assert margins[0][0] > 80
+    assert figures["pm_deg"] == pytest.approx(worst_margin, abs=2.0)
+    assert figures["ugf_mhz"] == pytest.approx(worst_frequency / 1e6, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Channel with EN tied to VDD, and SEL moved during calibration
+# ----------------------------------------------------------------------------
+
+def ramp_run(ready=140e-6, io_last=110e-6, leak=0.0, error=0.3e-3):
+    time = np.linspace(0, 155e-6, 15501)
+    columns = {"time": time}
+    columns["v(vdd)"] = np.clip((time - 1e-6) / 1e-6, 0, 1) * VDD
+    columns["v(vddio)"] = np.clip((time - 10e-6) / (io_last - 10e-6), 0, 1) * 3.3
+    columns["v(ready)"] = np.where(time > ready, VDD, 0.0)
+    columns["v(src4)"] = np.full_like(time, 0.6)
+    columns["v(out)"] = np.where(time > ready, 0.6 + error, 0.0)
+    for channel in measure.RAMP_OFF_CHANNELS:
+        columns[f"i(vsrc{channel})"] = np.where(time < 50e-6, leak * (channel + 1) / 8, 0.0)
+    return columns
+
+
+def test_channel_ramp_known_answer(tmp_path):
+    run = ramp_run(leak=2e-9)
+    figures = measure.channel_ramp_figures(measure.read_wrdata(write(tmp_path / "r.dat", run), ()), VDD)
+    assert figures["supplies_us"] == pytest.approx(10 + 0.99 * 100, abs=0.05)
+    assert figures["ready_margin_us"] == pytest.approx(140 - 109, abs=0.05)
+    assert figures["error_mv"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["unpowered_na"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_channel_ramp_ready_too_early(tmp_path):
+    run = ramp_run(ready=80e-6)
+    figures = measure.channel_ramp_figures(measure.read_wrdata(write(tmp_path / "r.dat", run), ()), VDD)
+    assert figures["ready_margin_us"] == pytest.approx(80 - 109, abs=0.05)
+
+
+def test_channel_ramp_signed_error_and_no_ready(tmp_path):
+    run = ramp_run(error=-1.5e-3)
+    figures = measure.channel_ramp_figures(measure.read_wrdata(write(tmp_path / "r.dat", run), ()), VDD)
+    assert figures["error_mv"] == pytest.approx(1.5, abs=1e-3)
+    run = ramp_run(ready=200e-6)
+    with pytest.raises(measure.MeasureError, match="READY"):
+        measure.channel_ramp_figures(measure.read_wrdata(write(tmp_path / "s.dat", run), ()), VDD)
+
+
+def sel_run(error, ready=41e-6):
+    time = np.linspace(0, 48e-6, 9601)
+    return {"time": time, "v(en)": np.where(time > 5e-6, VDD, 0.0), "v(ready)": np.where(time > ready, VDD, 0.0),
+            "v(out)": np.where(time > ready, 0.9 + error, 0.6), "v(src7)": np.full_like(time, 0.9)}
+
+
+@pytest.mark.parametrize("error", [0.4e-3, -0.7e-3])
+def test_channel_sel_known_answer(tmp_path, error):
+    figures = measure.channel_sel_figures(measure.read_wrdata(write(tmp_path / "s.dat", sel_run(error)), ()), VDD)
+    assert figures["sel_error_mv"] == pytest.approx(abs(error) * 1e3, abs=1e-3)
+    assert figures["ready_us"] == pytest.approx(36.0, abs=0.01)
+
+
+def test_channel_sel_old_channel_shows(tmp_path):
+    run = sel_run(0.0)
+    run["v(out)"] = np.where(run["time"] > 41.5e-6, 0.9, 0.6)
+    figures = measure.channel_sel_figures(measure.read_wrdata(write(tmp_path / "s.dat", run), ()), VDD)
+    assert figures["sel_error_mv"] == pytest.approx(300, abs=0.1)
+
+
+def test_channel_ramp_missing_column_fails(tmp_path):
+    run = ramp_run()
+    write(tmp_path / "channel_ramp.dat", run)
+    assert measure.main(["channel_ramp", str(tmp_path), "--vdd", "1.2"]) == 0
+    del run["i(vsrc3)"]
+    write(tmp_path / "channel_ramp.dat", run)
+    assert measure.main(["channel_ramp", str(tmp_path), "--vdd", "1.2"]) == 1

@@ -140,7 +140,8 @@ def channel_code(columns, threshold):
 
 
 def channel_figures(columns, vdd, slot_margin=0.05e-6):
-    """Worst |out - in| over every channel slot after READY, enable-to-ready time and idle current."""
+    """Worst |out - in| over every channel slot after READY, enable-to-ready time, idle current and
+    the highest READY before EN (supply ramp)."""
     time = columns["time"]
     half = vdd / 2
     enable = first_crossing(time, columns["v(en)"], half)
@@ -171,8 +172,10 @@ def channel_figures(columns, vdd, slot_margin=0.05e-6):
     name, error_mv = worst(errors)
     quiet = bounds[-1] - slot_margin
     idd = -average(time, columns["i(vdd)"], quiet - 2e-6, quiet)
+    powerup = float(np.max(columns["v(ready)"][time < enable]))
     return {
         "error_mv": error_mv,
+        "ready_powerup_v": powerup,
         "worst_slot": float(name.split(":")[0]),
         "ready_us": (max(ready, settled) - enable) * 1e6,
         "idd_ua": idd * 1e6,
@@ -278,18 +281,62 @@ def offset_cal_figures(columns, vdd, margin=0.05e-6, settle=3e-6):
     return {"offset_mv": abs(error) * 1e3, "signed_mv": error * 1e3, "ready_us": (ready - enable) * 1e6}
 
 
-def phase_a_figures(tables, vdd, tolerance=1e-4, margin=0.05e-6, swing=0.2):
-    """Time from S_FB closing until OUT stays within tolerance of its settled value, from each rail."""
+RAMP_OFF_CHANNELS = (0, 1, 2, 3, 5, 6, 7)
+
+
+def channel_ramp_figures(columns, vdd, in_range=0.99):
+    """With EN tied to VDD: READY against the moment both supplies are in range, OUT's worst error on
+    channel 4 from READY on, and the largest current out of an unselected source before that moment."""
+    time = columns["time"]
+    supplies = []
+    for name in ("v(vdd)", "v(vddio)"):
+        final = columns[name][-1]
+        if final < 0.5:
+            raise MeasureError(f"{name} ends at {final:.3f} V")
+        supplies.append(first_crossing(time, columns[name], in_range * final))
+    settled = max(supplies)
+    if not np.any(columns["v(ready)"] > vdd / 2):
+        raise MeasureError("READY never rose")
+    ready = first_crossing(time, columns["v(ready)"], vdd / 2)
+    after = time >= ready
+    error = np.abs(columns["v(out)"][after] - columns["v(src4)"][after])
+    before = time < settled
+    leak = max(float(np.max(np.abs(columns[f"i(vsrc{channel})"][before]))) for channel in RAMP_OFF_CHANNELS)
+    return {"ready_margin_us": (ready - settled) * 1e6, "error_mv": float(np.max(error)) * 1e3,
+            "unpowered_na": leak * 1e9, "supplies_us": settled * 1e6}
+
+
+def channel_sel_figures(columns, vdd):
+    """|OUT - channel 7| from the moment READY rises, after SEL moved to channel 7 during calibration."""
+    time = columns["time"]
+    enable = first_crossing(time, columns["v(en)"], vdd / 2)
+    ready = first_crossing(time, columns["v(ready)"], vdd / 2, after=enable)
+    after = time >= ready
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("the run ends at READY")
+    error = np.abs(columns["v(out)"][after] - columns["v(src7)"][after])
+    return {"sel_error_mv": float(np.max(error)) * 1e3, "ready_us": (ready - enable) * 1e6}
+
+
+PHASE_A_CASES = ("low_060", "high_060", "low_025", "high_025")
+
+
+def phase_a_figures(tables, vdd, tolerance=1e-4, margin=0.05e-6, swing=0.2, follow=0.05):
+    """Time from S_FB closing until OUT stays within tolerance of its settled value, for each case of a
+    trial that railed OUT low or high on a channel at 0.6 or 0.25 V."""
     figures = {}
-    for side, columns in tables.items():
+    for case, columns in tables.items():
         time, out = columns["time"], columns["v(out)"]
         close = first_crossing(time, columns["v(fb)"], vdd / 2)
         start = value_at(time, out, close)
         final = value_at(time, out, time[-1] - margin)
+        source = value_at(time, columns["v(src)"], time[-1] - margin)
         if abs(final - start) < swing:
-            raise MeasureError(f"OUT was at {start:.3f} V when S_FB closed, not railed away from {final:.3f} V")
-        figures[f"recover_{side}_us"] = (settle_time(time, out, final, tolerance, close, time[-1] - margin) - close) * 1e6
-        figures[f"rail_{side}_v"] = start
+            raise MeasureError(f"{case}: OUT was at {start:.3f} V when S_FB closed, not railed away from {final:.3f} V")
+        if abs(final - source) > follow:
+            raise MeasureError(f"{case}: OUT settled at {final:.3f} V, not at its input {source:.3f} V")
+        figures[f"recover_{case}_us"] = (settle_time(time, out, final, tolerance, close, time[-1] - margin) - close) * 1e6
+        figures[f"rail_{case}_v"] = start
     _, recover = worst({key: value for key, value in figures.items() if key.startswith("recover")})
     return {"recover_us": recover, **figures}
 
@@ -298,32 +345,53 @@ LOOP_INPUTS = (0.25, 0.6, 0.9)
 
 
 def loop_margin(columns):
-    """Unity-gain frequency, phase margin and low-frequency gain of one loop gain T."""
+    """Unity-gain frequency, phase margin and low-frequency gain of one loop gain T, at its worst crossing.
+
+    A loop gain can cross unity more than once (a resonance that lifts it over
+    0 dB again), so the margin is taken at every crossing and the least is kept.
+    """
     frequency = columns["time"]
     gain = columns["tre"] + 1j * columns["tim"]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasureError("the frequency axis does not rise from above zero")
     magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasureError("the loop gain is zero at some frequency")
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if abs(phase[0]) > 30:
         raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees, not near 0: wrong sign of T")
-    below = np.nonzero(magnitude < 1.0)[0]
-    if len(below) == 0 or below[0] == 0:
+    level = np.log(magnitude)
+    if level[0] <= 0:
+        raise MeasureError("the loop gain does not start above unity")
+    edges = np.nonzero(np.sign(level[1:]) != np.sign(level[:-1]))[0]
+    if len(edges) == 0:
         raise MeasureError("the loop gain does not cross unity inside the sweep")
-    index = below[0]
-    share = (np.log(magnitude[index - 1])) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
-    log_f = np.log(frequency[index - 1]) + share * (np.log(frequency[index]) - np.log(frequency[index - 1]))
-    crossing = float(np.exp(log_f))
-    phase_at = float(phase[index - 1] + share * (phase[index] - phase[index - 1]))
-    return {"pm_deg": 180.0 + phase_at, "ugf_mhz": crossing / 1e6, "gain_db": float(20 * np.log10(magnitude[0]))}
+    crossings_found = []
+    for index in edges:
+        share = level[index] / (level[index] - level[index + 1])
+        log_f = np.log(frequency[index]) + share * (np.log(frequency[index + 1]) - np.log(frequency[index]))
+        phase_at = float(phase[index] + share * (phase[index + 1] - phase[index]))
+        crossings_found.append((180.0 + phase_at, float(np.exp(log_f))))
+    margin, crossing = min(crossings_found)
+    return {"pm_deg": margin, "ugf_mhz": crossing / 1e6, "gain_db": float(20 * np.log10(magnitude[0])),
+            "crossings": float(len(crossings_found))}
 
 
 def loop_figures(tables, vdd):
-    """Worst phase margin over the inputs, with the unity-gain frequency there and the lowest gain."""
-    margins = {inputs: loop_margin(columns) for inputs, columns in tables.items()}
+    """Worst phase margin over the inputs, with the unity-gain frequency there, the lowest gain, and the
+    worst OUT - IN of the operating points that the loop gains were taken at."""
+    margins = {inputs: loop_margin(tables[inputs]) for inputs in LOOP_INPUTS}
     worst_input = min(margins, key=lambda key: margins[key]["pm_deg"])
+    errors = {}
+    for inputs in LOOP_INPUTS:
+        values = tables[("op", inputs)]["op_error"]
+        if len(values) != 1:
+            raise MeasureError(f"{len(values)} operating points at {inputs} V, expected one")
+        errors[f"{inputs}"] = float(values[0]) * 1e3
+    _, op_error = worst(errors)
     return {"pm_deg": margins[worst_input]["pm_deg"], "ugf_mhz": margins[worst_input]["ugf_mhz"],
-            "worst_input_v": worst_input, "gain_db": min(figure["gain_db"] for figure in margins.values())}
+            "worst_input_v": worst_input, "gain_db": min(figure["gain_db"] for figure in margins.values()),
+            "crossings": max(figure["crossings"] for figure in margins.values()), "op_error_mv": op_error}
 
 
 def refstart_figures(tables, vdd, settled=0.98, sample=20e-6):
@@ -358,19 +426,173 @@ def dac_start_figures(columns, vdd, tolerance=0.005, margin=0.05e-6):
     return {"settle_us": (settled - enable) * 1e6, "itrim_na": final * 1e9, "iu_na": final / 127 * 1e9}
 
 
+UNPOWERED_SLICES = ("fast", "slow")
+
+
+def switch_unpowered_figures(columns, vdd, off_level=0.05, settled=0.98):
+    """Current between two inputs across an open slice while VDDIO is up and VDD is not, worst of the slices."""
+    time, core = columns["time"], columns["v(vdd)"]
+    averages, ramps, peaks = {}, {}, {}
+    for slice_name in UNPOWERED_SLICES:
+        current = columns[f"i(vm{slice_name})"]
+        supply = columns[f"v(vio{slice_name})"]
+        full = supply[-1]
+        if full <= 1.0:
+            raise MeasureError(f"VDDIO of slice {slice_name} ends at {full:.3f} V")
+        up = first_crossing(time, supply, settled * full)
+        core_on = first_crossing(time, core, off_level)
+        core_up = first_crossing(time, core, settled * vdd)
+        if core_on - up < 1e-6:
+            raise MeasureError(f"slice {slice_name}: VDD leaves zero {(core_on - up) * 1e6:.2f} us after VDDIO is up")
+        averages[slice_name] = abs(average(time, current, up, core_on)) * 1e12
+        ramps[slice_name] = abs(average(time, current, core_on, core_up)) * 1e12
+        after = time >= time[np.searchsorted(time, up)]
+        peaks[slice_name] = float(np.max(np.abs(current[after]))) * 1e9
+    _, unpowered = worst(averages)
+    _, ramp = worst(ramps)
+    _, peak = worst(peaks)
+    return {"unpowered_pa": unpowered, "ramp_pa": ramp, "peak_na": peak,
+            **{f"unpowered_{name}_pa": value for name, value in averages.items()}}
+
+
 POR_CASES = 8
+
+
+def por_disturb_figures(columns, vdd, span=0.08):
+    """Falls of por_n after its release while VDD steps and ripples, and the rising detector's peak there."""
+    time, por = columns["time"], columns["v(por_n)"]
+    release = first_crossing(time, por, vdd / 2)
+    after = time >= release
+    supply = columns["v(vdd)"][after]
+    swing = float(np.max(supply) - np.min(supply))
+    if swing < span:
+        raise MeasureError(f"VDD moves by only {swing * 1e3:.1f} mV after release: no disturbance")
+    return {"por_disturb_dips": float(len(crossings(time, por, vdd / 2, rising=False))),
+            "por_disturb_swing_mv": swing * 1e3,
+            "por_disturb_rising_v": float(np.max(columns["v(xdut.rising)"][after]))}
+
+
+def por_level_pair(time, supply, por, core, floor=0.4):
+    """Supply at the release of por_n and at its fall after it, and the count of further edges.
+
+    Below floor volts of core supply por_n has no logic level, so it counts as low there.
+    """
+    above = np.where(core >= floor, por - core / 2, -1.0)
+    releases = crossings(time, above, 0.0)
+    if not releases:
+        raise MeasureError("por_n is never released on the slow ramp")
+    falls = [moment for moment in crossings(time, above, 0.0, rising=False) if moment > releases[0]]
+    if not falls:
+        raise MeasureError("por_n never falls on the slow fall")
+    return (value_at(time, supply, releases[0]), value_at(time, supply, falls[0]),
+            len(releases) - 1 + len(falls) - 1)
+
+
+def por_levels_figures(columns, vdd):
+    """VDD and VDDIO at which por_n is released on a slow rise and falls on a slow fall."""
+    time = columns["time"]
+    vdd_release, vdd_fall, vdd_extra = por_level_pair(time, columns["v(vdd_a)"], columns["v(por_a)"],
+                                                      columns["v(vdd_a)"])
+    io_release, io_fall, io_extra = por_level_pair(time, columns["v(vddio_b)"], columns["v(por_b)"],
+                                                   columns["v(vdd_b)"])
+    return {"vdd_release_v": vdd_release, "vdd_fall_v": vdd_fall,
+            "vddio_release_v": io_release, "vddio_fall_v": io_fall,
+            "vdd_level_top_v": max(vdd_release, vdd_fall), "vddio_level_top_v": max(io_release, io_fall),
+            "level_chatter": float(vdd_extra + io_extra)}
+
+
+def step_overshoot(time, value, start, stop, window=2e-6):
+    """Overshoot in percent of a step response beyond its settled change, between two steps."""
+    before = average(time, value, start - window, start)
+    after = average(time, value, stop - window, stop)
+    change = after - before
+    span = (time > start) & (time < stop)
+    if abs(change) < 1e-5:
+        raise MeasureError(f"the step at {start * 1e6:g} us moves the node by only {abs(change) * 1e6:.2f} uV")
+    beyond = (value[span] - after) * math.copysign(1.0, change)
+    return max(0.0, float(np.max(beyond))) / abs(change) * 100.0
+
+
+BIAS_LOOP_STEPS = (40e-6, 70e-6, 100e-6)
+
+
+def bias_loops_figures(columns, vdd):
+    """Start assist pulses after EN and the CTAT loop's overshoot on current steps at cd, worst of both edges."""
+    time = columns["time"]
+    enable = first_crossing(time, columns["v(en)"], vdd / 2)
+    pulses = [moment for moment in crossings(time, columns["v(xbias.assist_g)"], vdd / 2) if moment > enable]
+    if time[-1] < BIAS_LOOP_STEPS[-1] - 0.1e-6:
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:g} us, before the last step")
+    steps = zip(BIAS_LOOP_STEPS[:-1], BIAS_LOOP_STEPS[1:])
+    overshoot = max(step_overshoot(time, columns["v(xbias.cg)"], start, min(stop, time[-1])) for start, stop in steps)
+    line = columns["v(idac)"]
+    final = average(time, line, BIAS_LOOP_STEPS[0] - 2e-6, BIAS_LOOP_STEPS[0])
+    early = (time > enable) & (time < BIAS_LOOP_STEPS[0])
+    return {"assist_pulses": float(len(pulses)), "ctat_overshoot_pct": overshoot,
+            "idac_line_final_v": final, "idac_line_dip_mv": max(0.0, float(final - np.min(line[early]))) * 1e3}
 
 
 def por_figures(tables, vdd):
     """Lowest VDD and VDDIO at which por_n is released over the ramp cases, and any fall after release."""
+    tables = dict(tables)
+    disturbed = tables.pop("disturb", None)
+    disturb = por_disturb_figures(disturbed, vdd) if disturbed is not None else {}
     levels, dips = {}, 0
     for case, columns in tables.items():
         time, por = columns["time"], columns["v(por_n)"]
         release = first_crossing(time, por, vdd / 2)
         levels[case] = (value_at(time, columns["v(vdd)"], release), value_at(time, columns["v(vddio)"], release))
         dips += len(crossings(time, por, vdd / 2, rising=False)) > 0
+    if len(levels) != POR_CASES:
+        raise MeasureError(f"{len(levels)} ramp cases, expected {POR_CASES}")
     return {"por_vdd_min": min(level[0] for level in levels.values()),
-            "por_vddio_min": min(level[1] for level in levels.values()), "por_dips": float(dips)}
+            "por_vddio_min": min(level[1] for level in levels.values()), "por_dips": float(dips), **disturb}
+
+
+DAC_BITS = 7
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 63, 64, 127)
+
+
+def dac_dnl(weights):
+    """DNL in LSB at codes 1 to 127 of a binary DAC from its seven bit weights, endpoint LSB."""
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (DAC_BITS,) or not np.all(np.isfinite(weights)):
+        raise MeasureError(f"expected {DAC_BITS} finite bit weights, got {weights.tolist()}")
+    lsb = weights.sum() / (2**DAC_BITS - 1)
+    if lsb <= 0 or np.any(weights <= 0):
+        raise MeasureError(f"a bit weight is not positive: {weights.tolist()}")
+
+    # step into code c: its lowest set bit turns on, every bit below it off
+    codes = np.arange(1, 2**DAC_BITS)
+    carry = np.log2(codes & -codes).astype(int)
+    below = np.cumsum(weights) - weights
+    return (weights[carry] - below[carry]) / lsb - 1
+
+
+def dac_mismatch_figures(columns, vdd, tolerance=0.05):
+    """Worst DNL over the 128 codes from the bit weights, checked by the direct MSB step."""
+    rows = rows_by(columns, "code", DAC_CODES)
+    diff = {code: columns["i(vm_p)"][index] - columns["i(vm_n)"][index] for code, index in rows.items()}
+    weights = np.array([(diff[1 << bit] - diff[0]) / 2 for bit in range(DAC_BITS)])
+    dnl = dac_dnl(weights)
+    lsb = weights.sum() / (2**DAC_BITS - 1)
+
+    # superposition check on this sample
+    mid_direct = (diff[64] - diff[63]) / 2 / lsb - 1
+    span_error = ((diff[127] - diff[0]) / 2 - weights.sum()) / lsb
+    superposition = max(abs(mid_direct - dnl[63]), abs(span_error))
+    if superposition > tolerance:
+        raise MeasureError(f"bits interact: the direct 63 to 64 step and full scale differ from the weights' "
+                           f"by {superposition:.3f} LSB, above {tolerance} LSB")
+
+    codes = np.arange(2**DAC_BITS)
+    levels = np.array([sum(weights[bit] for bit in range(DAC_BITS) if code >> bit & 1) for code in codes])
+    inl = levels / lsb - codes
+    worst_index = int(np.argmax(np.abs(dnl)))
+    return {"dnl_lsb": float(abs(dnl[worst_index])), "dnl_signed_lsb": float(dnl[worst_index]),
+            "dnl_code": float(worst_index + 1), "dnl_mid_lsb": float(dnl[63]),
+            "inl_lsb": float(np.max(np.abs(inl))), "iu_na": float(lsb * 1e9), "superposition_lsb": float(superposition),
+            **{f"weight{bit}_lsb": float(weights[bit] / lsb) for bit in range(DAC_BITS)}}
 
 
 BENCHES = {
@@ -379,12 +601,22 @@ BENCHES = {
     "gain": (gain_figures, {"": ("gain.dat", ("v(src)", "v(out)"), "dc")}),
     "settle": (settle_figures, {"": ("settle.dat", ("v(out)", "v(step)"), "tran")}),
     "offchan": (offchan_figures, {"": ("offchan.dat", ("case", "v(out)"), "op")}),
+    "channel_ramp": (channel_ramp_figures, {"": ("channel_ramp.dat", ("v(vdd)", "v(vddio)", "v(ready)", "v(out)", "v(src4)",
+                                                  *(f"i(vsrc{channel})" for channel in RAMP_OFF_CHANNELS)), "tran")}),
+    "channel_sel": (channel_sel_figures, {"": ("channel_sel.dat", ("v(en)", "v(ready)", "v(out)", "v(src7)"), "tran")}),
     "offset_cal": (offset_cal_figures, {"": ("offset_cal.dat", ("v(en)", "v(ready)", "v(out)", "v(src)"), "tran")}),
-    "loop": (loop_figures, {value: (f"loop{index}", ("tre", "tim"), "ac") for index, value in enumerate(LOOP_INPUTS)}),
-    "phase_a": (phase_a_figures, {side: (f"phase_a{index}", ("v(out)", "v(fb)"), "tran")
-                                  for index, side in enumerate(("low", "high"))}),
+    "loop": (loop_figures, {**{value: (f"loop{index}", ("tre", "tim"), "ac") for index, value in enumerate(LOOP_INPUTS)},
+                            **{("op", value): (f"loop_op{index}", ("op_error",), "op")
+                               for index, value in enumerate(LOOP_INPUTS)}}),
+    "phase_a": (phase_a_figures, {case: (f"phase_a{index}", ("v(out)", "v(fb)", "v(src)"), "tran")
+                                  for index, case in enumerate(PHASE_A_CASES)}),
     "dac_start": (dac_start_figures, {"": ("dac_start", ("v(en)", "itrim"), "tran")}),
-    "por": (por_figures, {case: (f"por{case}", ("v(vdd)", "v(vddio)", "v(por_n)"), "tran") for case in range(POR_CASES)}),
+    "dac_mismatch": (dac_mismatch_figures, {"": ("dac_mismatch", ("code", "i(vm_p)", "i(vm_n)"), "op")}),
+    "switch_unpowered": (switch_unpowered_figures, {"": ("switch_unpowered", ("i(vmfast)", "i(vmslow)", "v(vdd)", "v(viofast)", "v(vioslow)"), "tran")}),
+    "por": (por_figures, {**{case: (f"por{case}", ("v(vdd)", "v(vddio)", "v(por_n)"), "tran") for case in range(POR_CASES)},
+                          "disturb": ("por_disturb", ("v(vdd)", "v(por_n)", "v(xdut.rising)"), "tran")}),
+    "bias_loops": (bias_loops_figures, {"": ("bias_loops", ("v(en)", "v(idac)", "v(xbias.assist_g)", "v(xbias.cg)", "v(xbias.cd)"), "tran")}),
+    "por_levels": (por_levels_figures, {"": ("por_levels", ("v(vdd_a)", "v(por_a)", "v(vddio_b)", "v(por_b)", "v(vdd_b)"), "tran")}),
     "refstart": (refstart_figures, {"op": ("refstart_op", ("iref_op", "iref_zero", "iref_expected", "ramp_us"), "op"),
                                     "tran": ("refstart_tran", ("i(vm_ramp)",), "tran")}),
 }

@@ -2,7 +2,9 @@
 * broken_loop.spice     channel core with its feedback path brought out
 * ============================================================================
 * As unamux_core with channel 0 selected and the buffer closed, except that
-* S_FB runs from fbk, so a bench can break the loop between out and fbk.
+* S_FB runs from fbk, so a bench can break the loop between out and fbk. The
+* comparator's coupling node is held at VMID, as in phase A, so that the
+* operating point has a solution at ss_cold.
 .subckt unamux_broken_loop in0 out fbk host vdd vddio vss
 
 xbon   on_b    host  host vss sg13g2_buf_1
@@ -15,7 +17,7 @@ xshort muxo inn  off_b vdd vddio vss unamux_switch
 xota   muxo inn out iota on_b foldp foldn vdd vss unamux_ota
 xdac   off_b off_b off_b off_b off_b off_b code_b off_b idac foldp foldn vdd vss unamux_dac
 xbias  host iota idac por_n vdd vddio vss unamux_bias
-xcomp  out off_b off_b off_b dec vdd vss unamux_comp
+xcomp  out off_b on_b  on_b  dec vdd vss unamux_comp
 
 * the seven off slices of the mux, as loads on muxo
 xoff1  vss muxo off_b vdd vddio vss unamux_switch
@@ -32,6 +34,4 @@ cwell_n inn   vss 0.1p
 cw_muxo muxo  vss 40f
 cw_inn  inn   vss 15f
 cw_out  out   vss 60f
-cw_fold foldp vss 10f
-cw_foln foldn vss 10f
 .ends unamux_broken_loop
