@@ -68,13 +68,14 @@ channel: all
 
 # Each block's shortest bench at the corners that the sign-off does not hold,
 # outside CI; one log a run in build/crossings.
-CROSS_BENCHES := switch switch_unpowered refstart por dac_start dac comp loop
+CROSS_BENCHES := switch switch_unpowered refstart por dac_start dac_mismatch comp loop
 CROSS_CORNERS := sf_cold fs_cold ff_hot_low ss_cold_bcs ss_cold_io_low ff_hot_wcs
 
 crossings: all layout
 	@mkdir -p $(BUILD)/crossings
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do echo $$bench $$corner; done; done | \
-	xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --out $(BUILD)/crossings/$$0_$$1 \
+	xargs -P $(JOBS) -n 2 sh -c 'at=; [ $$0 = loop ] && at="--at cload=1e-12,3e-12"; \
+	    signoff sim benches/crossings.toml $$0 --corner $$1 $$at --out $(BUILD)/crossings/$$0_$$1 \
 	    > $(BUILD)/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
 	@grep -h "^row" $(BUILD)/crossings/*.log
 

@@ -6,13 +6,11 @@ bias testbench: unamux_bias currents with EN high and low
 
 * ---- supplies ----
 * The block and its loads sit on separate sources so that the block's own
-* current is read at its vdd pin.
-vcore    core_src  0  pwl(0 0 1u {vdd})
-rcore    core_src  vdd_core  2
-vload    load_src  0  pwl(0 0 1u {vdd})
-rload    load_src  vdd_load  2
-vio      io_src    0  pwl(0 0 1u {vddio})
-rio      io_src    vddio     2
+* current is read at its vdd pin. The sources are ideal, because with 2 Ohm in
+* series ngspice stalled at ss_cold during the first microseconds.
+vcore    vdd_core  0  pwl(0 0 1u {vdd})
+vload    vdd_load  0  pwl(0 0 1u {vdd})
+vio      vddio     0  pwl(0 0 1u {vddio})
 
 * ---- enable: high, low at 40 us, high again at 70 us ----
 ven      en_src    0  pwl(0 0 1u {vdd} 40u {vdd} 40.01u 0 70u 0 70.01u {vdd})

@@ -50,7 +50,7 @@ cadc out 0 2p
 
 .control
 save v(vdd) v(vddio) v(ready) v(out) v(src4) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc5) i(vsrc6) i(vsrc7)
-tran 5n 155u
+tran 5n 170u
 set wr_singlescale
 set wr_vecnames
 wrdata channel_ramp.dat v(vdd) v(vddio) v(ready) v(out) v(src4) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc5) i(vsrc6) i(vsrc7)

@@ -15,12 +15,12 @@ por testbench: power-on reset release on supply ramps and hold after it
 * ---- ramps: the second supply starts 10 us after the first is up ----
 .param start_vdd_us = {io_first ? 2 + ramp_io_us + 10 : 2}
 .param start_io_us  = {io_first ? 2 : 2 + ramp_vdd_us + 10}
+* The sources are ideal, because with 2 Ohm in series ngspice stalled at ff_hot
+* where por_n is released on the 100 us ramps.
 vdd      vdd_src 0 pwl(0 0 {start_vdd_us*1u} 0 {(start_vdd_us + ramp_vdd_us)*1u} {vdd})
 vstep    vdd_step vdd_src pwl(0 0 40u 0 45u {step} 60u {step} 65u 0 80u 0 85u {-step} 100u {-step} 105u 0)
-vripple  vdd_rip vdd_step sin(0 {ripple} 100k 130u)
-rdd      vdd_rip vdd   2
-vio      io_src  0 pwl(0 0 {start_io_us*1u} 0 {(start_io_us + ramp_io_us)*1u} {vddio})
-rio      io_src  vddio 2
+vripple  vdd vdd_step sin(0 {ripple} 100k 130u)
+vio      vddio 0 pwl(0 0 {start_io_us*1u} 0 {(start_io_us + ramp_io_us)*1u} {vddio})
 
 * ---- block, EN tied to VDD ----
 ren      vdd en 1k

@@ -9,6 +9,11 @@
 xenb_p     enb en vdd vdd              sg13_lv_pmos w=0.5u l=0.13u    $ logic inverter, no static current
 xenb_n     enb en vss vss              sg13_lv_nmos w=0.3u l=0.13u    $ logic inverter, shortest L leaks least at 105 C
 
+* The release logic takes its own copy, because its edges at release coupled
+* 3 mV into enb and through xiota_sw a nanosecond kick of 40 % into iota.
+xenbl_p    enb_logic en vdd vdd        sg13_lv_pmos w=0.5u l=0.13u    $ as xenb_p
+xenbl_n    enb_logic en vss vss        sg13_lv_nmos w=0.3u l=0.13u    $ as xenb_n
+
 * ----------------------------------------------------------------------------
 * Reference core
 * ----------------------------------------------------------------------------
@@ -279,10 +284,10 @@ xarm_n2    armed released vss vss      sg13_lv_nmos w=0.3u l=0.13u    $ minimum
 * steady = NOR(enb, AND(rising, armed))
 xn2p1      n2a rising vdd vdd          sg13_lv_pmos w=0.6u l=0.13u    $ stack with xn2p2
 xn2p1a     n2a armed vdd vdd           sg13_lv_pmos w=0.6u l=0.13u    $ beside xn2p1
-xn2p2      steady enb n2a vdd          sg13_lv_pmos w=0.6u l=0.13u    $ stack
+xn2p2      steady enb_logic n2a vdd    sg13_lv_pmos w=0.6u l=0.13u    $ stack
 xn2n1      steady rising n2b vss       sg13_lv_nmos w=0.6u l=0.13u    $ AND stack
 xn2n1a     n2b armed vss vss           sg13_lv_nmos w=0.6u l=0.13u    $ AND stack
-xn2n2      steady enb vss vss          sg13_lv_nmos w=0.3u l=0.13u    $ minimum
+xn2n2      steady enb_logic vss vss    sg13_lv_nmos w=0.3u l=0.13u    $ minimum
 
 * release_b = NAND(sense, supply_ok, steady)
 xn3p1      release_b sense vdd vdd     sg13_lv_pmos w=0.3u l=0.13u    $ minimum

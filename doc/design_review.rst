@@ -40,8 +40,9 @@ names it and the item stands in the pending list of the sign-off.
      - Asynchronous reset from EN low or POR, released through a two-stage
        synchroniser; READY and the switch enables clear at once.
      - logic bench (Icarus run from unknown state with EN high, and EN
-       pulsed low with the clock stopped); a channel run with EN tied to a
-       ramping VDD is pending
+       pulsed low with the clock stopped); channel_ramp bench with EN tied
+       to VDD and VDDIO last over 100 us (en_ramp_ready, en_ramp_error at
+       ss_cold and ff_hot)
    * - R3
      - A DC-coupled comparator moved the decision threshold by
        (abs(Vin - VMID) + Vos)/A, 0.6 to 0.7 mV at the ends of the range.
@@ -49,7 +50,8 @@ names it and the item stands in the pending list of the sign-off.
      - OUT reaches the comparator through C_AC, reset to VMID in phase A.
        The reference input samples VMID through a matched switch onto its
        own capacitor, because VMID itself is pulled by the phase-A swing.
-     - comp bench; calibrations at 0.25 and 0.9 V are pending
+     - comp bench; offset_cal on a 0.25 V and a 0.9 V channel at ss_cold
+       and ff_hot (cal_ends row)
    * - R4
      - A temperature-flat DAC current loses a quarter of its weight against
        gmb from -20 to 105 C.
@@ -62,8 +64,9 @@ names it and the item stands in the pending list of the sign-off.
      - Seven decisions against a fixed threshold leave up to one LSB.
      - serious
      - A half-LSB cell is on only while comparing.
-     - offset_cal; dac block bench (nominal DNL); DNL under mismatch is
-       pending
+     - offset_cal; dac block bench (nominal DNL); dac_mismatch bench, DNL
+       over 30 mismatch samples (dac_dnl row, missed at ss_cold and listed
+       as pending)
    * - R6
      - S_FB opening and S_SHORT closing on one edge left INN floating.
      - serious
@@ -80,8 +83,8 @@ names it and the item stands in the pending list of the sign-off.
        prints that current, and prints no ratio below half the expected
        current; a second .op from the zero state shows the start-up.
      - refstart bench at both ramps; the reference_start_time row (1 us
-       ramp), which a missing start-up branch would fail; the planted fault
-       that removes the branch is pending
+       ramp); the planted fault that removes the start-up branch fails
+       that row
    * - R8
      - The phase-margin worst case lay outside its bench.
      - serious
@@ -98,7 +101,7 @@ names it and the item stands in the pending list of the sign-off.
      - minor
      - Not adopted, because a binary DAC is required. DNL is held at 0.7
        LSB at 3 sigma with 15 um2 units.
-     - dac block bench; DNL under mismatch is pending
+     - dac_mismatch bench (dac_dnl row)
 
 2 Cases from a second review
 ----------------------------
@@ -136,8 +139,8 @@ the design as built.
      - POR is released only when the reference current is up and
        detectors show VDD and VDDIO high enough.
      - por_vdd, por_vddio and por_steady rows (VDD and VDDIO ramps of 1
-       and 100 us, both orders, EN tied to VDD); the channel run with EN
-       tied to the ramping supplies is pending
+       and 100 us, both orders, EN tied to VDD); channel_ramp bench in
+       both orders (en_ramp_ready, io_first_ready)
    * - S3
      - A channel outside 0.25 to 0.9 V during calibration gives an
        arbitrary trim, and READY still rises.
@@ -153,8 +156,8 @@ the design as built.
      - The live SEL is applied from the start of the final step, so OUT
        settles on it before READY rises. A SEL change after READY needs
        the settling time of the settle row.
-     - logic reset run (sequence); a channel run that changes SEL during
-       calibration is pending
+     - logic reset run (sequence); channel_sel bench, SEL moved from 0.6 V
+       to 0.9 V during calibration (sel_change row at tt and ss_cold)
 
 3 Findings of the first build
 -----------------------------
@@ -187,3 +190,92 @@ their fixes. Each has a failure note of its own.
      - serious
      - The same CTAT pull-down; por_n now rises once, 0.7 us after EN.
      - ready row of the channel bench at ss_cold
+
+4 Review of the first channel
+-----------------------------
+
+The first channel that ran in CI was reviewed by reading its cells, logic
+and benches, and by short decks at tt. The cases and their repairs are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With VDDIO up and VDD still off, every switch conducted, and 15.6 uA
+       flowed between a 0.9 V and a 0.25 V source through one slice.
+     - serious
+     - A capacitor from the shifter's inverted node to VDDIO and a small
+       pull-down of the switch gate hold the switch off from VDDIO alone.
+     - switch_unpowered row at every corner; channel_ramp bench with VDDIO
+       first (io_first_inputs, io_first_ready, io_first_error at tt)
+   * - V2
+     - The VDD-rising detector stayed armed after release, so a 50 mV
+       supply step reset a calibrated channel.
+     - serious
+     - The slope detector acts only up to the first release; the level
+       detectors remain as the brown-out reset, and their thresholds are
+       held under the rated supplies.
+     - por_disturb_dips, por_vdd_level, por_vddio_level and their sigma
+       rows (por and por_levels benches)
+   * - V3
+     - The loop figure took the first unity-gain crossing only.
+     - minor
+     - The worst margin of every crossing is kept.
+     - test_loop_takes_worst_of_three_crossings
+   * - V4
+     - offset_cal parked every other channel at the calibrated 0.6 V.
+     - minor
+     - The other channels sit at 0.25 and 0.9 V.
+     - offset_cal bench
+
+5 Repairs of the first channel
+------------------------------
+
+The same review asked for the repairs below. Each is covered as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Case
+     - Repair
+     - Covered by
+   * - The gain, settle, loop and noise benches reached their operating
+       point only through the transient fallback.
+     - The comparator's reset and divider are held on in the follower and
+       broken-loop fixtures, so no coupling node floats; gmin stepping
+       then converges at every corner.
+     - loop_operating_point and noise_operating_point rows (OUT against
+       its input at the operating point of each .ac and .noise run)
+   * - Phase margin had 4.2 degrees to spare before any parasitic.
+     - The OTA is drawn and extracted. The drawn fold nodes cost 3.3
+       degrees at ff_hot with 3 pF, and a larger output stage (7.0 uA)
+       restores 52.5 degrees there.
+     - phase_margin on the extracted OTA in the channel's sign-off;
+       ota_phase_margin in the OTA's own sign-off
+   * - Noise was 96.7 uVrms at ss_cold against the 80 uVrms stretch row.
+     - One analysed attempt: the fold mirror is degenerated by 65 kOhm.
+     - noise row (stretch); failure note on the attempt
+   * - READY rose to 0.19 V during the 1 us supply ramp.
+     - A real path in the output buffer, not the bridge; a 24 fF capacitor
+       holds it under 30 mV.
+     - ready_powerup row of the channel bench
+   * - phase_a was loaded without the comparator and recovered toward
+       0.6 V only.
+     - The comparator and its reset load OUT as in the channel, and four
+       cases recover from either rail toward 0.6 and 0.25 V.
+     - phase_a_recovery row
+   * - The CTAT loop and the DAC line's start assist had no stability
+       figure.
+     - A step response of each loop.
+     - ctat_loop_overshoot and dac_assist_pulses rows (bias_loops bench)
+   * - Regular arrays were typed out by scripts that were not kept.
+     - tools/gen_bias_units.py and tools/gen_dac_units.py print them.
+     - tests that compare their output with the cells

@@ -580,30 +580,40 @@ def test_loop_takes_worst_of_three_crossings(tmp_path):
 # Channel with EN tied to VDD, and SEL moved during calibration
 # ----------------------------------------------------------------------------
 
-def ramp_run(ready=140e-6, io_last=110e-6, leak=0.0, error=0.3e-3):
+def ramp_run(ready=140e-6, io_last=110e-6, leak=0.0, error=0.3e-3, io_first=False):
     time = np.linspace(0, 155e-6, 15501)
     columns = {"time": time}
-    columns["v(vdd)"] = np.clip((time - 1e-6) / 1e-6, 0, 1) * VDD
-    columns["v(vddio)"] = np.clip((time - 10e-6) / (io_last - 10e-6), 0, 1) * 3.3
+    slow = np.clip((time - 10e-6) / 100e-6, 0, 1)
+    fast = np.clip((time - 1e-6) / 1e-6, 0, 1)
+    columns["v(vdd)"] = (slow if io_first else fast) * VDD
+    columns["v(vddio)"] = (fast if io_first else slow) * 3.3
     columns["v(ready)"] = np.where(time > ready, VDD, 0.0)
     columns["v(src4)"] = np.full_like(time, 0.6)
     columns["v(out)"] = np.where(time > ready, 0.6 + error, 0.0)
     for channel in measure.RAMP_OFF_CHANNELS:
-        columns[f"i(vsrc{channel})"] = np.where(time < 50e-6, leak * (channel + 1) / 8, 0.0)
+        # a displacement current during the fast ramp, and a leak from 5 to 40 us
+        columns[f"i(vsrc{channel})"] = (np.where((time > 1e-6) & (time < 2e-6), 7e-9, 0.0)
+                                        + np.where((time > 5e-6) & (time < 40e-6), leak * (channel + 1) / 8, 0.0))
     return columns
 
 
 def test_channel_ramp_known_answer(tmp_path):
-    run = ramp_run(leak=2e-9)
+    run = ramp_run(leak=-16e-12, io_first=True)
     figures = measure.channel_ramp_figures(measure.read_wrdata(write(tmp_path / "r.dat", run), ()), VDD)
     assert figures["supplies_us"] == pytest.approx(10 + 0.99 * 100, abs=0.05)
     assert figures["ready_margin_us"] == pytest.approx(140 - 109, abs=0.05)
     assert figures["error_mv"] == pytest.approx(0.3, abs=1e-3)
-    assert figures["unpowered_na"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["unpowered_pa"] == pytest.approx(16.0, rel=1e-3)
+
+
+def test_channel_ramp_vdd_first_has_no_unpowered_window(tmp_path):
+    figures = measure.channel_ramp_figures(measure.read_wrdata(write(tmp_path / "r.dat", ramp_run()), ()), VDD)
+    assert "unpowered_pa" not in figures
+    assert figures["ready_margin_us"] == pytest.approx(140 - 109, abs=0.05)
 
 
 def test_channel_ramp_ready_too_early(tmp_path):
-    run = ramp_run(ready=80e-6)
+    run = ramp_run(ready=80e-6, io_first=True)
     figures = measure.channel_ramp_figures(measure.read_wrdata(write(tmp_path / "r.dat", run), ()), VDD)
     assert figures["ready_margin_us"] == pytest.approx(80 - 109, abs=0.05)
 

@@ -284,9 +284,11 @@ def offset_cal_figures(columns, vdd, margin=0.05e-6, settle=3e-6):
 RAMP_OFF_CHANNELS = (0, 1, 2, 3, 5, 6, 7)
 
 
-def channel_ramp_figures(columns, vdd, in_range=0.99):
-    """With EN tied to VDD: READY against the moment both supplies are in range, OUT's worst error on
-    channel 4 from READY on, and the largest current out of an unselected source before that moment."""
+def channel_ramp_figures(columns, vdd, in_range=0.99, off_level=0.5, guard=0.5e-6):
+    """With EN tied to VDD: READY against the moment both supplies are in range, and OUT's worst error on
+    channel 4 from READY on. Where VDDIO is up while VDD is still under off_level, also the largest current
+    out of an unselected source then; the ramps themselves are left out, since their displacement
+    currents flow into every input alike."""
     time = columns["time"]
     supplies = []
     for name in ("v(vdd)", "v(vddio)"):
@@ -300,10 +302,13 @@ def channel_ramp_figures(columns, vdd, in_range=0.99):
     ready = first_crossing(time, columns["v(ready)"], vdd / 2)
     after = time >= ready
     error = np.abs(columns["v(out)"][after] - columns["v(src4)"][after])
-    before = time < settled
-    leak = max(float(np.max(np.abs(columns[f"i(vsrc{channel})"][before]))) for channel in RAMP_OFF_CHANNELS)
-    return {"ready_margin_us": (ready - settled) * 1e6, "error_mv": float(np.max(error)) * 1e3,
-            "unpowered_na": leak * 1e9, "supplies_us": settled * 1e6}
+    figures = {"ready_margin_us": (ready - settled) * 1e6, "error_mv": float(np.max(error)) * 1e3,
+               "supplies_us": settled * 1e6}
+    unpowered = (time >= supplies[1] + guard) & (columns["v(vdd)"] < off_level)
+    if np.count_nonzero(unpowered) > 1:
+        figures["unpowered_pa"] = max(float(np.max(np.abs(columns[f"i(vsrc{channel})"][unpowered])))
+                                      for channel in RAMP_OFF_CHANNELS) * 1e12
+    return figures
 
 
 def channel_sel_figures(columns, vdd):

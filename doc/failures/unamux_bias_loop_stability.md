@@ -25,8 +25,8 @@ bias_loops testbench on the schematic:
 
 | Corner | ctat_overshoot_pct | assist_pulses | idac_line_dip_mv |
 |--------|--------------------|---------------|------------------|
-| tt      | 0.0001 | 1 | 48.6 |
-| ss_cold | 0.0000 | 1 | 45.1 |
-| ff_hot  | 0.0001 | 1 | 42.9 |
+| tt      | 0.0001 | 1 | 48.4 |
+| ss_cold | 0.0000 | 1 | 44.9 |
+| ff_hot  | 0.0001 | 1 | 41.4 |
 
-The CTAT step is monotonic at all three corners. The line dips 43 mV to 49 mV under its final level once, then settles from below without a second pulse.
+The CTAT step is monotonic at all three corners. The line dips 41 mV to 48 mV under its final level once, then settles from below without a second pulse.

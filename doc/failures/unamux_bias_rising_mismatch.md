@@ -2,7 +2,7 @@
 
 ## Failure
 
-In a mismatch run of the por_levels testbench at tt (ten samples, seeds 1 to 10), two of the twenty block instances never released por_n. In the instance of seed 7 that holds VDD at 1.2 V from 1 us, the rising output stood at 1.12 V with VDD settled, so the release logic waited for ever. Nominal runs at every corner had shown nothing.
+In a mismatch run of the por_levels testbench at tt (ten samples, seeds 1 to 10), two of the twenty block instances never released por_n. In the instance of seed 7 that holds VDD at 1.2 V from 1 us, the rising output stood at 1.12 V with VDD settled, so the release logic waited for ever. That run had the wider VDD diode that was tried and dropped (see the note on brown-out levels), and the instance of seed 7 stayed stuck with the diode as it is. Nominal runs at every corner had shown nothing.
 
 ## Cause
 
@@ -14,4 +14,6 @@ The clamp and copy units are now 1 um by 2 um and the bottoms of xslope_bb and x
 
 ## Run
 
-A testbench of the block alone with VDD up in 1 us and VDDIO 10 us later, rising read at 39 us, twenty samples at tt (a scratch run, not part of the sign-off): rising spread from 0.040 V to 0.112 V (sigma 20 mV) before the change and from 0.046 V to 0.071 V (sigma 6.6 mV) after it. The instance of seed 7 that was stuck comes out of its rising state after the change. RESULT_MC.
+A scratch testbench of the block alone (not part of the sign-off), VDD up in 1 us and VDDIO 10 us later, rising read at 39 us, twenty samples at tt: rising spread from 0.040 V to 0.112 V (sigma 20 mV) before the change and from 0.046 V to 0.071 V (sigma 6.6 mV) after it. The instance of seed 7 that was stuck now lets rising fall, to 0.32 V by 25 us.
+
+The por_levels mismatch run at tt (seeds 1 to 10) now releases por_n in all twenty instances, seeds 7 and 8 included.

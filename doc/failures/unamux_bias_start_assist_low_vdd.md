@@ -14,4 +14,4 @@ The VDD flag is a third input of the NOR gate, so the assist stays off until the
 
 ## Run
 
-dac_start testbench at tt: settle_us = 6.96 with the gate against 6.76 before it, limit 10 us. ss_cold: RESULT_DAC_SS. por_levels at ss_cold now runs to its end (see the note on brown-out levels).
+dac_start testbench on the schematic, with this and the other changes of the block: settle_us = 7.09 at tt and 8.07 at ss_cold, against 6.76 and 7.54 before them, limit 10 us. The assist now waits for the VDD flag after EN. por_levels runs to its end at every corner (see the note on brown-out levels).
