@@ -13,19 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import measure  # noqa: E402
+from wrdata import write  # noqa: E402
 
 VDD = 1.2
 LEVELS = [0.25, 0.343, 0.436, 0.529, 0.6, 0.693, 0.786, 0.9]
-
-
-def write(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    return path
 
 
 def channel_run(errors_mv, enable=2e-6, ready=38e-6, settle=1.5e-6, order=(4, 0, 1, 2, 3, 5, 6, 7, 4)):

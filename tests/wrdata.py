@@ -1,0 +1,15 @@
+# ============================================================================
+# wrdata.py     writes test waveforms as ngspice wrdata tables
+# ============================================================================
+
+import numpy as np
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return path

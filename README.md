@@ -53,13 +53,15 @@ The main job runs the whole channel at the typical corner (enable, calibration o
 make channel
 ```
 
-The tests that CI runs (build from source, pytest, `signoff run` on every configuration in `signoff/`, then the pending list):
+The tests that CI runs (build from source, the OTA's drawing, pytest, `signoff run` on every configuration in `signoff/`, then the pending list):
 
 ```
 make check
 ```
 
-The project needs the sign-off command `signoff`, installed on the machine with ngspice 45, Icarus Verilog 13 and the IHP SG13G2 kit under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+Outside CI, `make layout-png` draws doc/unamux_ota_layout.png from the GDS, and `make crossings` runs each block's shortest bench at the corners of `benches/crossings.toml` (section 5).
+
+The project needs the sign-off command `signoff`, installed on the machine with ngspice 45, Icarus Verilog 13, KLayout and Magic, and the IHP SG13G2 kit under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 ## 3 Ports
 
@@ -84,10 +86,10 @@ The selected channel must stay within 0.25 to 0.9 V from EN rising to READY, bec
 | Path | Contents |
 |------|----------|
 | cells/ | one hand-written leaf subcircuit a file; unamux_mux, unamux_core and unamux only instantiate leaves |
+| layout/ | the OTA's gdstk drawing from the kit's PCells, and its plot |
 | rtl/, tb/ | calibration logic, its d_cosim wrapper, the Icarus reset bench |
-| benches/ | ngspice decks, one a row group; benches/lib holds their fixtures |
-| tools/gmid.py | gm/ID, gmb/ID and junction-current tables over VBS (`make gmid`) |
-| tools/measure.py | figures of the benches from their wrdata files |
-| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| benches/ | ngspice decks, one a row group; benches/lib holds their fixtures; benches/crossings.toml the crossing corners |
+| tools/ | gm/ID tables over VBS (gmid.py), bench figures (measure.py), the kit rules measured on the GDS (kit_rules.py), generators of the typed arrays |
+| signoff/ | the two sign-off configurations, their parts, the copy of the locked limits, the pending list |
 | tests/ | pytest for the tools, tests/cases, and deliberate fault patches in tests/faults |
-| doc/ | design review, design failure notes |
+| doc/ | design review, design failure notes, crossing runs, layout plot |
