@@ -16,34 +16,64 @@ UNAMUX is an eight-input analog monitor multiplexer with a self-calibrating buff
 
 ## 1 Results
 
-The table below is the sign-off of the channel on transistors (schematic with estimated well and wire loads), from the CI run of commit fd51023 (`.ci/run` on a clean clone, 15 minutes on 8 cores). A row marked pending stands in `signoff/pending` with its reason.
+The table below is the sign-off of the channel from the CI run of commit aa21a76 (`.ci/run` on a clean clone with an empty HOME, 46 minutes on 8 cores). The OTA is drawn (doc/unamux_ota_layout.png), and every bench that contains it simulates its extracted netlist (C only, from Magic); those figures are marked extracted. The other blocks are not drawn, so the block benches and the rest of each channel are schematic. A row marked pending stands in `signoff/pending` with its reason. The last line of the channel's run was SIGNOFF OPEN, and that of the OTA's own sign-off SIGNOFF PASS.
 
-| Row | Limit | Worst figure | Where | Status |
-|-----|-------|--------------|-------|--------|
-| channel_tt, every channel after calibration, abs(OUT - IN) | 3.1 mV max | 0.084 mV | tt | met |
-| channel, the same at every corner | 3.1 mV max | 0.50 mV | ff_hot | met |
-| offset_cal, offset after calibration at 0.6 V, three seeds | 1 mV max | 0.149 mV | tt, seed 1 | met |
-| pretrim_offset, sigma of 30 samples (reported) | none | 1.69 mV | tt | reported |
-| trim_cover, pre-trim sigma over trim half-range | 0.2222 max | 0.110 | ss_cold | met |
-| gain_error, 0.25 to 0.9 V | 0.6 % max | 0.086 % | ff_hot | met |
-| settle, 0.25 to 0.9 V and back, 1 mV, 2 pF, 20 kOhm | 5 us max | 2.06 us | ss_cold | met |
-| phase_margin, 1 and 3 pF, inputs 0.25, 0.6, 0.9 V | 50 deg min | 54.2 deg | ff_hot, 3 pF | met |
-| ready, EN to calibrated output within 1 mV | 40 us max | 36.5 us | ss_cold | met |
-| core_current after calibration | 18 uA max | 15.3 uA | tt | met |
-| off_channels, seven at the opposite rail, 105 C | 0.5 mV max | 0.0016 mV | ff_hot | met |
-| noise, 10 Hz to 100 kHz, from .noise (stretch) | 80 uVrms max | 96.7 uVrms | ss_cold | missed, gates nothing |
-| reference_start, 1 and 100 us ramps | 0.98 to 1.02 | 1.000 | every corner | met |
-| logic_reset, unknown outputs after reset in Icarus | 0 max | 0 | none | met |
-| logic_bench, self-checking bench of the logic | 0 max | not built | none | pending |
-| model_gain_error, drift, cal_yield | see limits | not built | none | pending |
-| flow_setup, flow_hold, flow_violations | see limits | not built | none | pending |
-| ota_area (reported) | none | no layout | none | pending |
-| phase_a_recovery (own), OUT from a rail to 0.1 mV | 2 us max | 1.90 us | ss_cold | met |
-| por_vdd, por_vddio, por_steady (own), ramps of 1 and 100 us in both orders | 1.0 V, 2.5 V min, no fall | 1.08 V, 2.57 V, 0 | ss_cold, ff_hot | met |
-| reference_start_time (own), 1 us ramp | 5 us max | 0.87 us | ss_cold | met |
-| dac_start (own), EN to trim current within 0.5 % | 10 us max | 7.5 us | ss_cold | met |
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|-----|-------|--------------|-------|---------|--------|
+| channel_tt, every channel after calibration, abs(OUT - IN) | 3.1 mV max | 0.142 mV | tt | extracted | met |
+| channel, the same at every corner | 3.1 mV max | 0.432 mV | ff_hot | extracted | met |
+| offset_cal, offset after calibration at 0.6 V, three seeds | 1 mV max | 0.164 mV | ss_cold, seed 1 | extracted | met |
+| pretrim_offset, sigma of 30 samples (reported) | none | 2.36 mV | ss_cold | extracted | reported |
+| trim_cover, pre-trim sigma over trim half-range | 0.2222 max | 0.133 | ss_cold | extracted | met |
+| gain_error, 0.25 to 0.9 V | 0.6 % max | 0.048 % | ff_hot | extracted | met |
+| settle, 0.25 to 0.9 V and back, 1 mV, 2 pF, 20 kOhm | 5 us max | 2.13 us | ss_cold | extracted | met |
+| phase_margin, 1 and 3 pF, inputs 0.25, 0.6, 0.9 V | 50 deg min | 52.5 deg | ff_hot, 3 pF | extracted | met |
+| ready, EN to calibrated output within 1 mV | 40 us max | 36.5 us | ss_cold | extracted | met |
+| core_current after calibration | 18 uA max | 17.0 uA | tt | extracted | met |
+| off_channels, seven at the opposite rail, 105 C | 0.5 mV max | 0.0016 mV | ff_hot | extracted | met |
+| noise, 10 Hz to 100 kHz, from .noise (stretch) | 80 uVrms max | 79.0 uVrms | ss_cold | extracted | met |
+| reference_start, 1 and 100 us ramps | 0.98 to 1.02 | 1.000 | every corner | schematic | met |
+| ota_area, bounding box of the drawn OTA (reported) | none | 15742 um2 | layout | drawn | reported |
+| logic_reset, unknown outputs after reset in Icarus | 0 max | 0 | none | logic | met |
+| logic_bench, self-checking bench of the logic | 0 max | not built | none | | pending |
+| model_gain_error, drift, cal_yield | see limits | not built | none | | pending |
+| flow_setup, flow_hold, flow_violations | see limits | not built | none | | pending |
 
-Every figure above comes from the schematic (no layout is drawn yet), with the estimated well-to-substrate capacitance of each input well (0.1 pF) and wire loads at the block ports. The gain, settle, loop and noise benches reached their operating point only through ngspice's transient fallback, which signoff notes; a node may then be left unsettled there, and this was not checked further. The last line of the run was SIGNOFF OPEN.
+The rows of the project's own are listed below in the same way.
+
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|-----|-------|--------------|-------|---------|--------|
+| phase_a_recovery, OUT from a rail to 0.1 mV, comparator loaded | 2 us max | 1.90 us | ss_cold | extracted | met |
+| loop_operating_point, noise_operating_point, abs(OUT - IN) at the .ac and .noise point | 20 mV max | 1.53 mV | ff_hot | extracted | met |
+| ready_powerup, READY during a 1 us supply ramp | 0.1 V max | 0.019 V | ss_cold | extracted | met |
+| en_ramp_ready, READY after both supplies are in range, EN on VDD, VDDIO last | 0 us min | 12.5 us | ss_cold | extracted | met |
+| en_ramp_error, abs(OUT - IN) from READY on, same run | 1 mV max | 0.107 mV | ss_cold | extracted | met |
+| io_first_ready, io_first_error, VDDIO first, VDD over 100 us | 0 us min, 1 mV max | 42.5 us, 0.102 mV | tt | extracted | met |
+| io_first_inputs, current out of an unselected source, VDD off | 20 pA max | 0.24 pA | tt | extracted | met |
+| cal_ends, offset after calibration on 0.25 V and 0.9 V | 1 mV max | 0.432 mV | ff_hot, 0.25 V | extracted | met |
+| sel_change, OUT on the new channel from READY on | 1 mV max | 0.054 mV | tt | extracted | met |
+| dac_dnl, mean plus and minus 3 sigma of 30 samples | 0.7 LSB max | 0.815 LSB | ss_cold | schematic | pending |
+| switch_unpowered, current between inputs, VDDIO on, VDD off | 20 pA max | 6.3 pA | ss_cold | schematic | met |
+| por_vdd, por_vddio, por_steady, ramps of 1 and 100 us in both orders | 1.0 V, 2.5 V min, no fall | 1.08 V, 2.57 V, 0 | ss_cold, ff_hot | schematic | met |
+| por_disturb_dips, 50 mV steps and 20 mV ripple after release | 0 max | 0 | every corner | schematic | met |
+| por_vdd_level, por_vddio_level, brown-out thresholds | 1.02 V, 2.85 V max | 0.997 V, 2.67 V | ff_hot, ss_cold | schematic | met |
+| por_vdd_level_sigma, por_vddio_level_sigma, 10 samples | 15 mV, 30 mV max | 14.3 mV, 17.0 mV | tt | schematic | met |
+| ctat_loop_overshoot, dac_assist_pulses, step responses | 10 %, 1 max | 0.0002 %, 1 | every corner | schematic | met |
+| reference_start_time, 1 us ramp | 5 us max | 0.87 us | ss_cold | schematic | met |
+| dac_start, EN to trim current within 0.5 % | 10 us max | 8.07 us | ss_cold | schematic | met |
+
+The OTA's own sign-off (`signoff/unamux_ota.toml`) has zero DRC errors in the kit's deck, an LVS match of 49 devices and 9 ports, phase margin 52.5 degrees and loop gain 68.6 dB at worst on the extracted OTA, LU.b reach 6.7 um (20 um max) and a wide-metal margin of 1.08 um, all from the same CI run. Its planted fault (two input wells merged) fails LVS. Phase margin before and after extraction is given below. The extracted figures are from the CI run, and the schematic ones from the same loop bench run with `signoff sim signoff/unamux_ota.toml loop --schematic` on the same design.
+
+| Corner | Load | Schematic (deg) | Extracted (deg) |
+|--------|------|----------------:|----------------:|
+| tt | 1 pF | 75.5 | 72.2 |
+| tt | 3 pF | 67.0 | 63.7 |
+| ss_cold | 1 pF | 85.5 | 82.7 |
+| ss_cold | 3 pF | 78.3 | 75.4 |
+| ff_hot | 1 pF | 66.4 | 63.2 |
+| ff_hot | 3 pF | 55.8 | 52.5 |
+
+Magic's extraction for the kit holds no n-well to substrate capacitance, so each input keeps its estimated well load of 0.1 pF, taken from the kit's deep n-well diode model over the drawn wells. The estimated wire loads of the fold nodes went, because the extraction holds them; those of the routes between blocks stay. The crossing runs of each block's shortest bench are in doc/crossings.md.
 
 ## 2 Commands
 
