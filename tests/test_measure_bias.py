@@ -221,3 +221,50 @@ def test_loops_without_a_step_fail(tmp_path):
 def test_loops_short_run_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.bias_loops_figures(loops_run(tmp_path / "b", end=80e-6), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Power-on reset on supply ramps
+# ----------------------------------------------------------------------------
+
+def por_case(path, vdd_at, vddio_at, dip=False):
+    """VDD and VDDIO ramp linearly, so that they stand at the given levels when por_n rises at 50 us."""
+    time = np.linspace(0, 100e-6, 10001)
+    vdd = np.minimum(VDD, vdd_at * time / 50e-6)
+    vddio = np.minimum(3.3, vddio_at * time / 50e-6)
+    por = np.where(time > 50e-6, vdd, 0.0)
+    if dip:
+        por = np.where((time > 90e-6) & (time < 92e-6), 0.0, por)
+    write(path, {"time": time, "v(vdd)": vdd, "v(vddio)": vddio, "v(por_n)": por})
+    return path
+
+
+def por_tables(folder, low_case):
+    tables = {}
+    for case in range(measure.POR_CASES):
+        levels = (1.02, 3.1) if case == low_case else (1.15, 2.61) if case == 7 - low_case else (1.2, 3.3)
+        tables[case] = measure.read_wrdata(por_case(folder / f"por{case}", *levels, dip=(case == 3)), (), "tran")
+    tables["disturb"] = disturb_run(folder / "disturb")
+    return tables
+
+
+@pytest.mark.parametrize("low_case", [0, 7])
+def test_por_lowest_release_both_orders(tmp_path, low_case):
+    figures = measure.por_figures(por_tables(tmp_path, low_case), VDD)
+    assert figures["por_vdd_min"] == pytest.approx(1.02, abs=0.005)
+    assert figures["por_vddio_min"] == pytest.approx(2.61, abs=0.01)
+    assert figures["por_dips"] == 1
+
+
+def test_por_without_disturbance_case_fails(tmp_path):
+    tables = por_tables(tmp_path, 0)
+    del tables["disturb"]
+    with pytest.raises(measure.MeasureError, match="disturbance"):
+        measure.por_figures(tables, VDD)
+
+
+def test_por_never_released_fails(tmp_path):
+    tables = por_tables(tmp_path, 0)
+    tables[2]["v(por_n)"] = np.zeros_like(tables[2]["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.por_figures(tables, VDD)

@@ -540,8 +540,9 @@ def bias_loops_figures(columns, vdd):
 def por_figures(tables, vdd):
     """Lowest VDD and VDDIO at which por_n is released over the ramp cases, and any fall after release."""
     tables = dict(tables)
-    disturbed = tables.pop("disturb", None)
-    disturb = por_disturb_figures(disturbed, vdd) if disturbed is not None else {}
+    if "disturb" not in tables:
+        raise MeasureError("the disturbance case is missing")
+    disturb = por_disturb_figures(tables.pop("disturb"), vdd)
     levels, dips = {}, 0
     for case, columns in tables.items():
         time, por = columns["time"], columns["v(por_n)"]
