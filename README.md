@@ -16,7 +16,7 @@ UNAMUX is an eight-input analog monitor multiplexer with a self-calibrating buff
 
 ## 1 Results
 
-The table below is the sign-off of the channel from the CI run of commit aa21a76 (`.ci/run` on a clean clone with an empty HOME, 46 minutes on 8 cores). The OTA is drawn (doc/unamux_ota_layout.png), and every bench that contains it simulates its extracted netlist (C only, from Magic); those figures are marked extracted. The other blocks are not drawn, so the block benches and the rest of each channel are schematic. The run exceeds 30 minutes because most of it is spent in 21 transients of the whole channel with the logic in d_cosim (calibration, channel stepping and supply ramps, the longest 170 us of simulated time). A row marked pending stands in `signoff/pending` with its reason. The last line of the channel's run was SIGNOFF OPEN, and that of the OTA's own sign-off SIGNOFF PASS.
+The table below is the sign-off of the channel from the CI run of commit 1c64053 (`.ci/run` on a clean clone with an empty HOME, 43 minutes on 8 cores; the run of aa21a76 gave the same figures in 46 minutes). The OTA is drawn (doc/unamux_ota_layout.png), and every bench that contains it simulates its extracted netlist (C only, from Magic); those figures are marked extracted. The other blocks are not drawn, so the block benches and the rest of each channel are schematic. The run takes over 30 minutes because most of it is spent in 21 transients of the whole channel with the logic in d_cosim (calibration, channel stepping and supply ramps, the longest 170 us of simulated time). A row marked pending stands in `signoff/pending` with its reason. The last line of the channel's run was SIGNOFF OPEN, and that of the OTA's own sign-off SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |-----|-------|--------------|-------|---------|--------|
