@@ -22,7 +22,11 @@ all: rtl gmid
 # Calibration logic
 # ----------------------------------------------------------------------------
 
-rtl: $(COSIM) $(RESET)
+BENCH   := $(BUILD)/rtl/unamux_cal_tb.vvp
+
+.PHONY: logic
+
+rtl: $(COSIM) $(RESET) $(BENCH)
 
 $(COSIM): rtl/unamux_cal_cosim.sv $(RTL)
 	@mkdir -p $(@D)
@@ -32,8 +36,31 @@ $(RESET): tb/unamux_cal_reset_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+$(BENCH): tb/unamux_cal_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
 logic-reset: $(RESET)
 	@vvp -n $(RESET)
+
+# Both benches always run. A failed simulation or a missing figure line fails.
+logic: $(RESET) $(BENCH)
+	@status=0; \
+	vvp -n $(RESET) > $(RESET:.vvp=.log) 2>&1 || status=1; \
+	vvp -n $(BENCH) > $(BENCH:.vvp=.log) 2>&1 || status=1; \
+	cat $(RESET:.vvp=.log) $(BENCH:.vvp=.log); \
+	grep -q '^unknown_outputs = [0-9][0-9]*$$' $(RESET:.vvp=.log) || { echo "no unknown_outputs line"; status=1; }; \
+	grep -q '^failures = [0-9][0-9]*$$' $(BENCH:.vvp=.log) || { echo "no failures line"; status=1; }; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Calibration logic flow
+# ----------------------------------------------------------------------------
+
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
 
 # ----------------------------------------------------------------------------
 # Sizing tables
@@ -55,6 +82,58 @@ $(OTA_GDS): layout/unamux_ota.py layout/pcell.py cells/unamux_ota.spice
 
 layout-png: $(OTA_GDS)
 	klayout -zz -r layout/plot_layout.py -rd gds=$(OTA_GDS) -rd png=$(OTA_PNG)
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+# Outside CI. One signoff sim run a bench and corner in build/plots, then one
+# PNG a curve in doc/plots; `make -j2 plots` keeps to two simulations at once.
+
+PLOTS      := $(BUILD)/plots
+PLOT_PNGS  := $(addprefix doc/plots/,calibration_tt.png gain_error.png settle_ss_cold.png loop_ff_hot.png \
+                                     noise_density.png calibration_yield.png)
+PLOT_INPUT := signoff/parts/benches.toml $(wildcard benches/lib/*.spice) $(wildcard cells/*.spice) \
+              $(OTA_GDS) $(COSIM)
+PLOT_AT_loop := --at cload=1e-12,3e-12
+
+plot_bench  = $(firstword $(subst _, ,$1))
+plot_corner = $(patsubst $(call plot_bench,$1)_%,%,$1)
+
+.PHONY: plots
+
+plots: $(PLOT_PNGS)
+
+# A run's log is its target, and is moved in place only when the run passes.
+$(PLOTS)/%.log: $(PLOT_INPUT)
+	@mkdir -p $(@D)
+	rm -rf $(PLOTS)/$*
+	signoff sim signoff/unamux.toml $(call plot_bench,$*) --corner $(call plot_corner,$*) \
+	    $(PLOT_AT_$(call plot_bench,$*)) --out $(PLOTS)/$* > $@.part 2>&1 && mv $@.part $@
+
+$(PLOTS)/gain_tt.log $(PLOTS)/gain_ss_cold.log $(PLOTS)/gain_ff_hot.log: benches/gain.sp
+$(PLOTS)/settle_ss_cold.log: benches/settle.sp
+$(PLOTS)/loop_ff_hot.log: benches/loop.sp
+$(PLOTS)/channel_tt.log: benches/channel.sp
+$(PLOTS)/noise_tt.log $(PLOTS)/noise_ss_cold.log: benches/noise.sp
+$(PLOTS)/model_tt.log $(PLOTS)/model_ss_cold.log $(PLOTS)/model_ff_hot.log: model/unamux_model.py
+
+doc/plots/gain_error.png: tools/plot_curves.py $(PLOTS)/gain_tt.log $(PLOTS)/gain_ss_cold.log $(PLOTS)/gain_ff_hot.log
+	$(PYTHON) tools/plot_curves.py gain $(PLOTS)/gain_tt $(PLOTS)/gain_ss_cold $(PLOTS)/gain_ff_hot --out $@
+
+doc/plots/settle_ss_cold.png: tools/plot_curves.py $(PLOTS)/settle_ss_cold.log
+	$(PYTHON) tools/plot_curves.py settle $(PLOTS)/settle_ss_cold --out $@
+
+doc/plots/loop_ff_hot.png: tools/plot_curves.py $(PLOTS)/loop_ff_hot.log
+	$(PYTHON) tools/plot_curves.py loop $(PLOTS)/loop_ff_hot --out $@
+
+doc/plots/calibration_tt.png: tools/plot_curves.py $(PLOTS)/channel_tt.log
+	$(PYTHON) tools/plot_curves.py channel $(PLOTS)/channel_tt --out $@
+
+doc/plots/noise_density.png: tools/plot_curves.py $(PLOTS)/noise_tt.log $(PLOTS)/noise_ss_cold.log
+	$(PYTHON) tools/plot_curves.py noise $(PLOTS)/noise_tt $(PLOTS)/noise_ss_cold --out $@
+
+doc/plots/calibration_yield.png: tools/plot_curves.py $(PLOTS)/model_tt.log $(PLOTS)/model_ss_cold.log $(PLOTS)/model_ff_hot.log
+	$(PYTHON) tools/plot_curves.py yield $(PLOTS)/model_tt $(PLOTS)/model_ss_cold $(PLOTS)/model_ff_hot --out $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -38,6 +38,9 @@ destroy all
 
 noise v(out) vin dec 20 10 100k
 setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise_spectrum
 * 20 points a decade from 10 Hz, so points 40 and 60 are 1 kHz and 10 kHz
 let nv1k_nv  = onoise_spectrum[40]*1e9
 let nv10k_nv = onoise_spectrum[60]*1e9

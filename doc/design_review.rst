@@ -58,8 +58,10 @@ names it and the item stands in the pending list of the sign-off.
      - serious
      - The DAC unit current is a flat voltage across rhigh, following 1/R
        like gmb.
-     - trim_cover at three corners (offset_dc bench); the drift figure of
-       the model is pending
+     - trim_cover at three corners (offset_dc bench); the model's drift
+       figure (stretch) misses at 2.3 mV against 1.5 mV at every corner,
+       because the trim step still falls by 15 % from -20 to 105 C (failure
+       note on the trim weight's drift)
    * - R5
      - Seven decisions against a fixed threshold leave up to one LSB.
      - serious
@@ -71,10 +73,12 @@ names it and the item stands in the pending list of the sign-off.
      - S_FB opening and S_SHORT closing on one edge left INN floating.
      - serious
      - Make before break: S_SHORT closes half a cycle before S_FB opens,
-       and opens after the strobe, half a cycle before S_FB closes again.
+       and opens on the strobe's edge, half a cycle before S_FB closes
+       again.
      - the logic's switch outputs are the AND of a rising-edge and a
-       falling-edge register; the order of the edges is checked by the
-       logic's self-checking bench, which is pending
+       falling-edge register; the order of the edges is checked at every
+       edge by the logic's self-checking bench (logic_bench row), and its
+       planted fault (S_SHORT one cycle late) fails that row
    * - R7
      - reference_start could pass with a dead reference (two leakage
        currents give 1.00).

@@ -187,6 +187,9 @@ module unamux_cal #(
     assign fb_on    = closed_rise & ~closed_fall;
     assign cc_on    = closed_rise & ~closed_fall;
     assign cac_rst  = reset_rise & ~closed_fall;
+    // S_SHORT opens on the strobe's own edge, not half a cycle later. The
+    // comparator decides in about 1.2 ns, before the switch's level shifter
+    // moves (about 3 ns); a further half cycle a bit would give 43 cycles.
     assign short_on = short_rise & ~strobe_fall;
     assign strobe   = strobe_rise & strobe_fall;
     assign half     = (state == BITS);
