@@ -89,7 +89,9 @@ The tests that CI runs (build from source, the OTA's drawing, pytest, `signoff r
 make check
 ```
 
-Outside CI, `make layout-png` draws doc/unamux_ota_layout.png from the GDS, and `make crossings` runs each block's shortest bench at the corners of `benches/crossings.toml` (section 5).
+The calibration logic's two Icarus benches (self-checking bench and reset test) run with `make logic`, and its route through the kit's stock OpenROAD flow with `make flow` (flow/README.md). Both also run in CI as command benches of the sign-off, as does the model (`model/unamux_model.py`).
+
+Outside CI, `make layout-png` draws doc/unamux_ota_layout.png from the GDS, `make plots` runs the benches behind the datasheet's curves into build/plots and draws them into doc/plots (it needs matplotlib, which CI does not install), and `make crossings` runs each block's shortest bench at the corners of `benches/crossings.toml` (doc/crossings.md).
 
 The project needs the sign-off command `signoff`, installed on the machine with ngspice 45, Icarus Verilog 13, KLayout and Magic, and the IHP SG13G2 kit under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
@@ -117,9 +119,11 @@ The selected channel must stay within 0.25 to 0.9 V from EN rising to READY, bec
 |------|----------|
 | cells/ | one hand-written leaf subcircuit a file; unamux_mux, unamux_core and unamux only instantiate leaves |
 | layout/ | the OTA's gdstk drawing from the kit's PCells, and its plot |
-| rtl/, tb/ | calibration logic, its d_cosim wrapper, the Icarus reset bench |
+| rtl/, tb/ | calibration logic, its d_cosim wrapper, the self-checking bench and the reset test |
+| model/ | the model of offset, gain error, leakage and noise, run as a command bench |
+| flow/ | the OpenROAD flow's configuration and run script for the calibration logic |
 | benches/ | ngspice decks, one a row group; benches/lib holds their fixtures; benches/crossings.toml the crossing corners |
-| tools/ | gm/ID tables over VBS (gmid.py), bench figures (measure.py), the kit rules measured on the GDS (kit_rules.py), generators of the typed arrays |
+| tools/ | gm/ID tables over VBS (gmid.py), bench figures (measure.py), the kit rules measured on the GDS (kit_rules.py), the flow's report reader (flow_report.py), the datasheet's curves (plot_curves.py), generators of the typed arrays |
 | signoff/ | the two sign-off configurations, their parts, the copy of the locked limits, the pending list |
 | tests/ | pytest for the tools, tests/cases, and deliberate fault patches in tests/faults |
-| doc/ | design review, design failure notes, crossing runs, layout plot |
+| doc/ | datasheet, design review, design failure notes, crossing runs, layout plot, curves in doc/plots |
