@@ -149,7 +149,9 @@ def caption(figure, cases, extra=""):
     netlists = {case.netlist for case in cases}
     if len(netlists) != 1:
         raise MeasureError(f"the runs mix netlists: {'; '.join(sorted(netlists))}")
-    text = f"{'Runs' if len(runs) > 1 else 'Run'} {', '.join(runs)}. {netlists.pop()}."
+    text = f"{'Runs' if len(runs) > 1 else 'Run'} {', '.join(runs)}."
+    netlist = f"{netlists.pop()}."
+    text += f"\n{netlist}" if len(text) + len(netlist) > 130 else f" {netlist}"
     if extra:
         text += f"\n{extra}"
     figure.text(0.01, 0.01, text, fontsize=7, color="0.3", ha="left", va="bottom")
@@ -411,7 +413,7 @@ def plot_yield(runs, out, limit_mv=1.0):
     axes.set_ylabel("Draws")
     axes.set_title(f"Calibration yield over 1000 mismatch draws, model")
     axes.legend(loc="upper left")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
     caption(figure, cases, "Model fitted from its own block runs at each corner, 7-bit search with the half-LSB cell.")
     save(figure, out)
 
