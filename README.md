@@ -16,7 +16,7 @@ UNAMUX is an eight-input analog monitor multiplexer with a self-calibrating buff
 
 ## 1 Results
 
-The table below is the sign-off of the channel from the CI run of commit 1c64053 (`.ci/run` on a clean clone with an empty HOME, 43 minutes on 8 cores; the run of aa21a76 gave the same figures in 46 minutes). The OTA is drawn (doc/unamux_ota_layout.png), and every bench that contains it simulates its extracted netlist (C only, from Magic); those figures are marked extracted. The other blocks are not drawn, so the block benches and the rest of each channel are schematic. The run takes over 30 minutes because most of it is spent in 21 transients of the whole channel with the logic in d_cosim (calibration, channel stepping and supply ramps, the longest 170 us of simulated time). A row marked pending stands in `signoff/pending` with its reason. The last line of the channel's run was SIGNOFF OPEN, and that of the OTA's own sign-off SIGNOFF PASS.
+The datasheet (doc/datasheet.md) gives the channel's figures over the three corners, its timing, rules of use and curves. The table below is the sign-off of the channel from the CI run of commit 3f2cce7 (`.ci/run` on a clean clone with an empty HOME, 52 minutes on 8 cores). Every figure that the earlier runs of 1c64053 and aa21a76 also gave came out the same. The OTA is drawn (doc/unamux_ota_layout.png), and every bench that contains it simulates its extracted netlist (C only, from Magic); those figures are marked extracted. The other blocks are not drawn, so the block benches and the rest of each channel are schematic. The run takes over 30 minutes because most of it is spent in 21 transients of the whole channel with the logic in d_cosim (calibration, channel stepping and supply ramps, the longest 170 us of simulated time). A row marked pending stands in `signoff/pending` with its reason. The last line of the channel's run was SIGNOFF OPEN, with dac_dnl its only failing item, and that of the OTA's own sign-off SIGNOFF PASS. All four planted faults were caught: the OTA's merged wells fail LVS, the reference without its start-up branch fails reference_start_time, the logic with S_SHORT closing a cycle late fails logic_bench, and the DAC master drawn 50 um long in place of 5 um fails model_offset_cal (the model's worst offset after calibration rose to 1.66 to 2.03 mV over the corners, from 0.34 to 0.65 mV).
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |-----|-------|--------------|-------|---------|--------|
@@ -35,9 +35,15 @@ The table below is the sign-off of the channel from the CI run of commit 1c64053
 | reference_start, 1 and 100 us ramps | 0.98 to 1.02 | 1.000 | every corner | schematic | met |
 | ota_area, bounding box of the drawn OTA (reported) | none | 15742 um2 | layout | drawn | reported |
 | logic_reset, unknown outputs after reset in Icarus | 0 max | 0 | none | logic | met |
-| logic_bench, self-checking bench of the logic | 0 max | not built | none | | pending |
-| model_gain_error, drift, cal_yield | see limits | not built | none | | pending |
-| flow_setup, flow_hold, flow_violations | see limits | not built | none | | pending |
+| logic_bench, self-checking bench of the logic, failed checks | 0 max | 0 | none | logic | met |
+| model_gain_error, model against transistors on gain error | 0.15 pp max | 0.00026 pp | ff_hot | model and extracted | met |
+| drift, trimmed at -20 C and held at 105 C (stretch) | 1.5 mV max | 2.35 mV | ff_hot | model | missed |
+| cal_yield, share of 1000 draws within 1 mV (reported) | none | 100 % | every corner | model | reported |
+| flow_setup, worst setup slack, slow and fast Liberty, 5 % derate | 0 ns min | 98.24 ns | slow | routed logic | met |
+| flow_hold, worst hold slack, same | 0 ns min | 0.109 ns | fast | routed logic | met |
+| flow_violations, router, antenna, electrical and KLayout | 0 max | 0 | none | routed logic | met |
+
+The drift row is a stretch row and gates nothing. It is missed because the trim step falls by 15 % from -20 to 105 C (doc/failures/unamux_dac_drift.md), and no attempt at it is recorded. The flow's violation count leaves out the 15 chip-level density and coverage items of the kit's KLayout deck, which a block alone always breaks, and prints them in a note (flow/README.md).
 
 The rows of the project's own are listed below in the same way.
 
@@ -52,7 +58,9 @@ The rows of the project's own are listed below in the same way.
 | io_first_inputs, current out of an unselected source, VDD off | 20 pA max | 0.24 pA | tt | extracted | met |
 | cal_ends, offset after calibration on 0.25 V and 0.9 V | 1 mV max | 0.432 mV | ff_hot, 0.25 V | extracted | met |
 | sel_change, OUT on the new channel from READY on | 1 mV max | 0.054 mV | tt | extracted | met |
-| dac_dnl, mean plus and minus 3 sigma of 30 samples | 0.7 LSB max | 0.815 LSB | ss_cold | schematic | pending |
+| dac_dnl, mean plus and minus 3 sigma of 30 samples | 0.7 LSB max | 0.815 LSB | ss_cold | schematic | pending, four attempts recorded |
+| model_trim_cover, the model's pre-trim sigma over trim half-range | 0.2222 max | 0.138 | ss_cold | model | met |
+| model_offset_cal, the model's worst offset after calibration over 1000 draws | 1 mV max | 0.65 mV | tt | model | met |
 | switch_unpowered, current between inputs, VDDIO on, VDD off | 20 pA max | 6.3 pA | ss_cold | schematic | met |
 | por_vdd, por_vddio, por_steady, ramps of 1 and 100 us in both orders | 1.0 V, 2.5 V min, no fall | 1.08 V, 2.57 V, 0 | ss_cold, ff_hot | schematic | met |
 | por_disturb_dips, 50 mV steps and 20 mV ripple after release | 0 max | 0 | every corner | schematic | met |

@@ -36,7 +36,7 @@ The figures below are from the last `make crossings` run of this tree. Rows are 
 
 Two figures miss, and both stand in the pending list of the sign-off.
 
-- At ff_hot_wcs the VDDIO level detector releases at 2.32 V. Its threshold is a stack of hv diodes fed from the constant-gm bias, which spreads from 2.28 to 2.81 V over the crossings, with the rhigh corner opposite the transistors' at the low end. A divider against a flat reference is needed.
+- At ff_hot_wcs the VDDIO level detector releases at 2.32 V. Its threshold is a stack of hv diodes fed from the constant-gm bias, which spreads from 2.28 to 2.81 V over the crossings, with the rhigh corner opposite the transistors' at the low end. Three redesigns of the detector are recorded in the failure note on the VDDIO level. Each brought every crossing above 2.5 V, and none is adopted, because each stopped the solver at ss_cold or moved the VDD level.
 - At ff_hot_low with a 0.9 V input, the output pMOS carries 15 uA with only 0.18 V across it, and the loop gain falls to 61.5 dB. A driver of twice the width gave 62.4 dB, and one of 60 um by 0.8 um 65.4 dB at a cost in phase margin. A third driver, 40u/0.6u, gave 64.3 dB and cost 3.2 degrees of phase margin. The failure note on the loop gain at ff_hot_low records the three attempts. This loop gain adds about 0.08 % of gain error, against the 0.6 % limit.
 
 The reference was kicked at power-on reset release at fs_cold and sf_cold, which missed the reference_start_time row, and this was repaired (failure note on the release kick). The dac bench, which solves 129 operating points in a row, did not converge at fs_cold and ss_cold_io_low, so the crossings run the dac_mismatch bench instead. No row uses the dac bench.

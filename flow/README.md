@@ -55,7 +55,7 @@ The KLayout deck also checks global density and 800 um window coverage (AFil, GF
 
 ## 5 Results
 
-The figures below come from `signoff sim signoff/unamux.toml flow --out /tmp/flow/run_3`.
+The figures below come from `signoff sim signoff/unamux.toml flow`, and the CI run of commit 3f2cce7 gave the same slacks and violations.
 
 | Corner | Worst setup slack | Worst hold slack |
 |--------|-------------------|------------------|
