@@ -126,7 +126,7 @@ The timing of the control pins is listed below.
 
 ## 7 Rules of use
 
-The selected channel must stay within 0.25 to 0.9 V from EN rising to READY, because the calibration measures the offset on it. If the channel leaves that range, or is switched during calibration, EN must be pulsed low again. A change of SEL after READY needs the settling time of section 5 (2.13 us at worst) before OUT is within 1 mV. CLK may stop once READY is high, and EN low then still resets the logic and clears READY at once. The offset is trimmed at the temperature of the calibration, so a channel that must hold 1 mV over a large temperature change should be recalibrated (section 9 gives the model's drift).
+The selected channel must stay within 0.25 to 0.9 V from EN rising to READY, because the calibration measures the offset on it. If that channel leaves the range, EN must be pulsed low again. SEL itself may change during calibration, because the bits keep the channel captured when they start and OUT settles on the channel selected at READY (sel_change row, 0.054 mV at worst). A change of SEL after READY needs the settling time of section 5 (2.13 us at worst) before OUT is within 1 mV. CLK may stop once READY is high, and EN low then still resets the logic and clears READY at once. The offset is trimmed at the temperature of the calibration, so a channel that must hold 1 mV over a large temperature change should be recalibrated (section 9 gives the model's drift).
 
 ## 8 Calibration logic
 
