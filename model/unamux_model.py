@@ -408,6 +408,23 @@ def ota_devices(text):
     return devices
 
 
+def dac_unit_size(text):
+    """Width and length of the DAC's unit sources, which must all be drawn alike."""
+    sizes = []
+    for line in subckt_lines(text, "unamux_dac"):
+        words = line.split()
+        if words[0].lower().startswith("xunit") and len(words) > 5:
+            params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            if "w" not in params or "l" not in params:
+                raise ModelError(f"{words[0]}: no w or l")
+            sizes.append((spice_number(params["w"]), spice_number(params["l"])))
+    if len(sizes) != 1 << BITS:
+        raise ModelError(f"DAC: {len(sizes)} unit sources, expected {1 << BITS}")
+    if len(set(sizes)) != 1:
+        raise ModelError(f"DAC: unit sources of {len(set(sizes))} sizes")
+    return sizes[0]
+
+
 def mirror_sources(text, devices):
     """The mirror's source net on each side, where its degeneration resistor sits."""
     sources = {}
@@ -737,12 +754,12 @@ def fit_temperature(sim, celsius, netlist_text, with_gain):
 # Figures
 # ----------------------------------------------------------------------------
 
-def draw_mismatch(rng, fit, mismatch, count):
+def draw_mismatch(rng, fit, mismatch, count, unit_size):
     """Seeded draws of (dVT, dbeta) for the OTA's devices and the DAC's 128 units."""
     sigma = np.array([mismatch[d.flavour].sigmas(d.width, d.length) for d in fit.devices])
     ota_vt = rng.standard_normal((count, len(fit.devices))) * sigma[:, 0]
     ota_beta = rng.standard_normal((count, len(fit.devices))) * sigma[:, 1]
-    unit_vt_sigma, unit_beta_sigma = mismatch["pmos"].sigmas(1e-6, 15e-6)
+    unit_vt_sigma, unit_beta_sigma = mismatch["pmos"].sigmas(*unit_size)
     unit_vt = rng.standard_normal((count, 1 << BITS)) * unit_vt_sigma
     unit_beta = rng.standard_normal((count, 1 << BITS)) * unit_beta_sigma
     return ota_vt, ota_beta, unit_vt, unit_beta
@@ -825,7 +842,8 @@ def figures(sim, corner_celsius, netlist_text, mismatch):
     sigma_pre = pretrim_sigma(fit.devices, mismatch, fit.mirror_ohm)
     lsb = fit.dac.lsb()
     half_range = lsb * ((1 << BITS) - 1) / 2
-    sigma_unit = math.hypot(*(np.array(mismatch["pmos"].sigmas(1e-6, 15e-6))
+    unit_size = dac_unit_size(netlist_text)
+    sigma_unit = math.hypot(*(np.array(mismatch["pmos"].sigmas(*unit_size))
                               * [fit.dac.unit_gm / fit.dac.unit_ids, 1.0]))
     out["pretrim_sigma_mv"] = 1e3 * sigma_pre
     out["systematic_offset_mv"] = 1e3 * fit.offset
@@ -836,7 +854,7 @@ def figures(sim, corner_celsius, netlist_text, mismatch):
     out["dnl_3sigma_lsb"] = 3 * dnl_sigma(fit.dac, sigma_unit)
 
     rng = np.random.default_rng(SEED)
-    draws = draw_mismatch(rng, fit, mismatch, DRAWS)
+    draws = draw_mismatch(rng, fit, mismatch, DRAWS, unit_size)
     threshold = rng.standard_normal(DRAWS)[:, None] * sigma_comp / gain_b
     noise = rng.standard_normal((DRAWS, BITS)) * sigma_decision
     code, offset, bits, half = calibrate(fit, draws, threshold[:, 0], noise)

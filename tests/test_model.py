@@ -281,6 +281,25 @@ def test_ota_devices_fail_without_a_sink():
         model.ota_devices(text)
 
 
+def dac_text(units, odd=None):
+    lines = [".subckt unamux_dac d0 d1 d2 d3 d4 d5 d6 half idac foldp foldn vdd vss"]
+    for index in range(units):
+        size = odd if index == 5 and odd else "w=1u l=15u"
+        lines.append(f"xunit{index} bit idac vdd vdd sg13_lv_pmos {size}")
+    lines.append("xmaster idac idac vdd vdd sg13_lv_pmos w=56u l=5u ng=4")
+    return "\n".join(lines + [".ends unamux_dac"])
+
+
+def test_dac_unit_size():
+    assert model.dac_unit_size(dac_text(128)) == pytest.approx((1e-6, 15e-6))
+
+
+@pytest.mark.parametrize("text", [dac_text(127), dac_text(128, odd="w=1u l=7.5u")])
+def test_dac_unit_size_fails_on_a_missing_or_odd_unit(text):
+    with pytest.raises(model.ModelError):
+        model.dac_unit_size(text)
+
+
 def test_comparator_sigma():
     mismatch = {"pmos": PMOS, "nmos": NMOS}
     sigma = model.comparator_sigma((CASES / "ota_extracted.spice").read_text(), mismatch)

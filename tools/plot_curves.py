@@ -13,6 +13,7 @@ import csv
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -404,9 +405,7 @@ def plot_yield(runs, out, limit_mv=1.0):
             share = 100 * np.mean(np.abs(residual) <= limit_mv)
             axes.hist(residual, bins=bins, histtype="step", color=COLORS.get(corner), linewidth=1.3,
                       label=f"{corner}, {share:.1f} % within {limit_mv:g} mV, worst {np.max(np.abs(residual)):.2f} mV")
-            case = Case.__new__(Case)
-            case.run, case.netlist = run, netlist_of(folder / "cells.spice")
-            cases.append(case)
+            cases.append(SimpleNamespace(run=run, netlist=netlist_of(folder / "cells.spice")))
     for edge in (-limit_mv, limit_mv):
         axes.axvline(edge, color="0.3", linestyle="--", linewidth=0.9)
     axes.set_xlabel("Offset after calibration at 0.6 V (mV)")
