@@ -14,9 +14,25 @@ TABLES  := $(BUILD)/gmid/summary_tt.csv
 OTA_GDS := $(BUILD)/layout/unamux_ota.gds
 OTA_PNG := doc/unamux_ota_layout.png
 
-.PHONY: all rtl gmid layout layout-png test logic-reset channel crossings signoff pending check clean
+.PHONY: all deps rtl gmid layout layout-png test logic-reset channel crossings signoff pending check clean
 
-all: rtl gmid
+all: deps rtl gmid
+
+# ----------------------------------------------------------------------------
+# Packages
+# ----------------------------------------------------------------------------
+# The pinned Python packages, and patch for the sign-off's planted faults.
+# The stamp is remade whenever requirements.txt changes.
+
+DEPS := $(BUILD)/deps.stamp
+
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq patch >/dev/null; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-script-location -r requirements.txt
+	@mkdir -p $(@D)
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Calibration logic
@@ -68,7 +84,7 @@ flow:
 
 gmid: $(TABLES)
 
-$(TABLES): tools/gmid.py
+$(TABLES): tools/gmid.py | $(DEPS)
 	$(PYTHON) tools/gmid.py tables --out $(BUILD)/gmid --work $(BUILD)/gmid/work --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
@@ -77,7 +93,7 @@ $(TABLES): tools/gmid.py
 
 layout: $(OTA_GDS)
 
-$(OTA_GDS): layout/unamux_ota.py layout/pcell.py cells/unamux_ota.spice
+$(OTA_GDS): layout/unamux_ota.py layout/pcell.py cells/unamux_ota.spice | $(DEPS)
 	$(PYTHON) layout/unamux_ota.py --out $@
 
 layout-png: $(OTA_GDS)
@@ -139,10 +155,10 @@ doc/plots/calibration_yield.png: tools/plot_curves.py $(PLOTS)/model_tt.log $(PL
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-channel: all
+channel: deps rtl layout
 	signoff sim signoff/unamux.toml channel --corner tt
 
 # Each block's shortest bench at the corners that the sign-off does not hold,
