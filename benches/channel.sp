@@ -3,6 +3,7 @@ UNAMUX channel: enable, calibrate on 0.6 V, step through the eight channels
 * channel.sp     whole channel with its logic, power-up to all channels
 * ============================================================================
 .include benches/lib/channel_cells.spice
+.include benches/lib/channel_step.spice
 .include cells/unamux.spice
 
 * ----------------------------------------------------------------------------
@@ -55,7 +56,7 @@ cadc out 0 2p
 
 .control
 save v(en) v(ready) v(out) i(vdd) v(sel0) v(sel1) v(sel2) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7)
-tran 5n 95u
+tran 50n 95u
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(en) v(ready) v(out) i(vdd) v(sel0) v(sel1) v(sel2) v(src0) v(src1) v(src2) v(src3) v(src4) v(src5) v(src6) v(src7)

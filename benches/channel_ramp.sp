@@ -3,6 +3,7 @@ UNAMUX channel with EN tied to VDD while the supplies ramp, either first
 * channel_ramp.sp     power-up calibration with EN tied to VDD
 * ============================================================================
 .include benches/lib/channel_cells.spice
+.include benches/lib/channel_step.spice
 .include cells/unamux.spice
 
 * ----------------------------------------------------------------------------
@@ -50,7 +51,7 @@ cadc out 0 2p
 
 .control
 save v(vdd) v(vddio) v(ready) v(out) v(src4) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc5) i(vsrc6) i(vsrc7)
-tran 5n 170u
+tran 50n 160u
 set wr_singlescale
 set wr_vecnames
 wrdata channel_ramp.dat v(vdd) v(vddio) v(ready) v(out) v(src4) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc5) i(vsrc6) i(vsrc7)

@@ -3,6 +3,7 @@ UNAMUX channel with SEL changed during calibration
 * channel_sel.sp     SEL moved from channel 4 to 7 mid-calibration
 * ============================================================================
 .include benches/lib/channel_cells.spice
+.include benches/lib/channel_step.spice
 .include cells/unamux.spice
 
 vdd   vdd   0 pwl(0 0 1u {vdd})
@@ -37,7 +38,7 @@ cadc out 0 2p
 
 .control
 save v(en) v(ready) v(out) v(src7)
-tran 5n 48u
+tran 50n 46u
 set wr_singlescale
 set wr_vecnames
 wrdata channel_sel.dat v(en) v(ready) v(out) v(src7)

@@ -75,11 +75,9 @@ let codes[6] = 32
 let codes[7] = 63
 let codes[8] = 64
 let codes[9] = 127
-let high = 0
+let high = @vdd[dc]
 let index = 0
 let bits = 0
-op
-let high[0] = v(vdd_src)
 while index < 10
   let bits = codes[index]
   alter vd0 dc = (bits % 2) * high

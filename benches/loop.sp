@@ -38,9 +38,7 @@ let inputs[1] = 0.6
 let inputs[2] = 0.9
 let k = 0
 while k < 3
-  let vset = inputs[k]
-  alterparam vin = $&vset
-  reset
+  alter vin dc = inputs[k]
   op
   let op_error = v(out) - v(src)
   set index = $&k

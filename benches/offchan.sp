@@ -7,14 +7,12 @@ UNAMUX off channels at the opposite rail
 .include benches/lib/follower.spice
 .include benches/lib/follower_nodeset.spice
 
-.param vsel=0.9 voff=0.9 rail=0
-
 vdd   vdd   0 {vdd}
 vddio vddio 0 {vddio}
 vhost host  0 {vdd}
 
-vsrc src  0 {vsel}
-voff off  0 {voff + rail*vdd}
+vsrc src  0 0.9
+voff off  0 0.9
 rsrc src in0 20k
 ro1  off in1 20k
 ro2  off in2 20k
@@ -37,20 +35,16 @@ op
 let case = 1
 wrdata offchan.dat case v(out) v(src)
 set appendwrite
-alterparam voff=0
-reset
+alter voff dc = 0
 op
 let case = 2
 wrdata offchan.dat case v(out) v(src)
-alterparam vsel=0.25
-alterparam voff=0.25
-reset
+alter vsrc dc = 0.25
+alter voff dc = 0.25
 op
 let case = 3
 wrdata offchan.dat case v(out) v(src)
-alterparam voff=0
-alterparam rail=1
-reset
+alter voff dc = @vdd[dc]
 op
 let case = 4
 wrdata offchan.dat case v(out) v(src)

@@ -3,6 +3,7 @@ UNAMUX whole channel with mismatch: calibrate on channel 4, then |out - in|
 * offset_cal.sp     offset after power-up calibration
 * ============================================================================
 .include benches/lib/channel_cells.spice
+.include benches/lib/channel_step.spice
 .include cells/unamux.spice
 
 * Supplies ramp up in 1 us from zero and are settled long before EN.
@@ -38,7 +39,7 @@ cadc out 0 2p
 
 .control
 save v(en) v(ready) v(out) v(src)
-tran 5n 51u
+tran 50n 46u
 set wr_singlescale
 set wr_vecnames
 wrdata offset_cal.dat v(en) v(ready) v(out) v(src)

@@ -62,7 +62,8 @@ foreach case 0 1 2 3
   alterparam prior = $prior
   alterparam vin = $level
   reset
-  tran 2n 22u
+  save v(out) v(fb) v(src)
+  tran 5n 20u
   wrdata phase_a$case v(out) v(fb) v(src)
   destroy all
 end

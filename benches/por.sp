@@ -48,7 +48,8 @@ foreach case 0 1 2 3 4 5 6 7
   alterparam ramp_io_us = $ri
   alterparam io_first = $first
   reset
-  tran 20n $t_stop
+  save v(vdd) v(vddio) v(por_n)
+  tran 100n $t_stop
   wrdata por$case v(vdd) v(vddio) v(por_n)
   destroy all
 end
@@ -61,7 +62,8 @@ alterparam io_first = 0
 alterparam step = 0.05
 alterparam ripple = 0.02
 reset
-tran 20n 240u
+save v(vdd) v(vddio) v(por_n) v(xdut.rising)
+tran 100n 240u
 wrdata por_disturb v(vdd) v(vddio) v(por_n) v(xdut.rising)
 .endc
 .end

@@ -55,7 +55,8 @@ wrdata refstart_op iref_op iref_zero iref_expected ramp_us
 * the ratio is taken 20 us after the ramp, by tools/measure.py
 let t_stop = 1e-6 + v(ramp_us) * 1e-6 + 22e-6
 set t_stop = $&t_stop
-tran 20n $t_stop
+save i(vm_ramp)
+tran 50n $t_stop
 wrdata refstart_tran i(vm_ramp)
 .endc
 .endc

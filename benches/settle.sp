@@ -33,7 +33,7 @@ cadc out 0 2p
 
 .control
 save v(out) v(step)
-tran 2n 24u
+tran 20n 24u
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(out) v(step)

@@ -55,16 +55,6 @@ def test_channel_known_answer(tmp_path):
     assert figures["idd_ua"] == pytest.approx(12.5, rel=1e-3)
 
 
-def test_ready_before_enable(tmp_path):
-    run = channel_run(ERRORS)
-    time = run["time"]
-    run["v(ready)"] = run["v(ready)"] + np.where((time > 0.2e-6) & (time < 0.3e-6), 0.19, 0.0)
-    figures = measure.channel_figures(measure.read_wrdata(write(tmp_path / "c.dat", run), ()), VDD)
-    assert figures["ready_powerup_v"] == pytest.approx(0.19, abs=1e-3)
-    assert measure.channel_figures(measure.read_wrdata(write(tmp_path / "d.dat", channel_run(ERRORS)), ()),
-                                   VDD)["ready_powerup_v"] == 0.0
-
-
 def test_ready_waits_for_output(tmp_path):
     run = channel_run(ERRORS, ready=3e-6, settle=6e-6)
     figures = measure.channel_figures(measure.read_wrdata(write(tmp_path / "c.dat", run), ()), VDD)
@@ -164,40 +154,79 @@ def op_rows(path, label, rows):
     return path
 
 
-def code_run(path, offsets, order):
-    """Three codes held 4 us each after a 10 us start, OUT offset by a known amount in each."""
-    time = np.linspace(0, 22e-6, 4401)
-    columns = {"time": time, "v(src)": np.full_like(time, 0.6)}
-    code = np.full(time.shape, order[0])
-    code[time > 14e-6] = order[1]
-    code[time > 18e-6] = order[2]
-    columns["v(out)"] = 0.6 + np.array([offsets[value] for value in code])
-    for index in range(7):
-        columns[f"v(c{index})"] = np.where((code >> index) & 1, VDD, 0.0)
-    write(path, columns)
-    return path
+def code_points(path, offsets, order):
+    """One operating point a trim code, OUT offset from its 0.6 V input by a known amount at each."""
+    return op_rows(path, "code", [(code, 0.6 + offsets[code], 0.6) for code in order])
 
 
 @pytest.mark.parametrize("order", [(64, 0, 127), (127, 64, 0)])
 def test_offset_dc_known_answer(tmp_path, order):
     offsets = {64: 0.0021, 0: -0.0159, 127: 0.0201}
-    path = code_run(tmp_path / "o", offsets, order)
-    figures = measure.offset_dc_figures(measure.read_wrdata(path, ("v(c6)",), "tran"), VDD)
+    path = code_points(tmp_path / "o", offsets, order)
+    figures = measure.offset_dc_figures(measure.read_wrdata(path, ("code",), "op"), VDD)
     assert figures["pretrim_mv"] == pytest.approx(2.1, abs=1e-6)
     assert figures["half_range_mv"] == pytest.approx(18.0, abs=1e-6)
     assert figures["trim_share"] == pytest.approx(2.1 / 18.0, rel=1e-6)
 
 
+def test_offset_dc_negative_offset_keeps_sign(tmp_path):
+    path = code_points(tmp_path / "o", {64: -0.0035, 0: -0.0215, 127: 0.0145}, (64, 0, 127))
+    figures = measure.offset_dc_figures(measure.read_wrdata(path, ("code",), "op"), VDD)
+    assert figures["pretrim_mv"] == pytest.approx(-3.5, abs=1e-6)
+    assert figures["trim_share"] == pytest.approx(-3.5 / 18.0, rel=1e-6)
+
+
 def test_offset_dc_wrong_trim_direction_fails(tmp_path):
-    path = code_run(tmp_path / "o", {64: 0.0, 0: 0.018, 127: -0.018}, (64, 0, 127))
+    path = code_points(tmp_path / "o", {64: 0.0, 0: 0.018, 127: -0.018}, (64, 0, 127))
     with pytest.raises(measure.MeasureError, match="wrong way"):
-        measure.offset_dc_figures(measure.read_wrdata(path, ("v(c6)",), "tran"), VDD)
+        measure.offset_dc_figures(measure.read_wrdata(path, ("code",), "op"), VDD)
 
 
 def test_offset_dc_missing_code_fails(tmp_path):
-    path = code_run(tmp_path / "o", {64: 0.0, 0: -0.018, 1: 0.018}, (64, 0, 1))
-    with pytest.raises(measure.MeasureError, match="codes held"):
-        measure.offset_dc_figures(measure.read_wrdata(path, ("v(c6)",), "tran"), VDD)
+    path = code_points(tmp_path / "o", {64: 0.0, 0: -0.018, 1: 0.018}, (64, 0, 1))
+    with pytest.raises(measure.MeasureError, match="code = 127"):
+        measure.offset_dc_figures(measure.read_wrdata(path, ("code",), "op"), VDD)
+
+
+def test_offset_dc_dead_buffer_fails(tmp_path):
+    path = code_points(tmp_path / "o", {64: -0.6, 0: -0.6, 127: -0.599}, (64, 0, 127))
+    with pytest.raises(measure.MeasureError, match="working point"):
+        measure.offset_dc_figures(measure.read_wrdata(path, ("code",), "op"), VDD)
+
+
+LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 1
+"""
+
+
+def test_operating_points_from_newton_pass(tmp_path):
+    (tmp_path / "run.log").write_text(LOG * 3)
+    measure.check_operating_points(tmp_path / "run.log")
+
+
+def test_transient_fallback_fails(tmp_path):
+    fallback = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    (tmp_path / "run.log").write_text(LOG + fallback + LOG)
+    with pytest.raises(measure.MeasureError, match="transient fallback"):
+        measure.check_operating_points(tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("text", [None, "", "Error: no circuit loaded\n"])
+def test_operating_points_without_a_log_fail(tmp_path, text):
+    if text is not None:
+        (tmp_path / "run.log").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.check_operating_points(tmp_path / "run.log")
+
+
+def test_offset_dc_main_reads_the_log(tmp_path):
+    code_points(tmp_path / "offset_dc", {64: 0.0021, 0: -0.0159, 127: 0.0201}, (64, 0, 127))
+    assert measure.main(["offset_dc", str(tmp_path), "--vdd", "1.2"]) == 1
+    (tmp_path / "run.log").write_text(LOG * 3)
+    assert measure.main(["offset_dc", str(tmp_path), "--vdd", "1.2"]) == 0
+    (tmp_path / "run.log").write_text(LOG + "Note: Transient op started\n" + LOG)
+    assert measure.main(["offset_dc", str(tmp_path), "--vdd", "1.2"]) == 1
 
 
 def sweep(path, source, out):

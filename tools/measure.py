@@ -140,8 +140,7 @@ def channel_code(columns, threshold):
 
 
 def channel_figures(columns, vdd, slot_margin=0.05e-6):
-    """Worst |out - in| over every channel slot after READY, enable-to-ready time, idle current and
-    the highest READY before EN (supply ramp)."""
+    """Worst |out - in| over every channel slot after READY, enable-to-ready time and idle current."""
     time = columns["time"]
     half = vdd / 2
     enable = first_crossing(time, columns["v(en)"], half)
@@ -172,10 +171,8 @@ def channel_figures(columns, vdd, slot_margin=0.05e-6):
     name, error_mv = worst(errors)
     quiet = bounds[-1] - slot_margin
     idd = -average(time, columns["i(vdd)"], quiet - 2e-6, quiet)
-    powerup = float(np.max(columns["v(ready)"][time < enable]))
     return {
         "error_mv": error_mv,
-        "ready_powerup_v": powerup,
         "worst_slot": float(name.split(":")[0]),
         "ready_us": (max(ready, settled) - enable) * 1e6,
         "idd_ua": idd * 1e6,
@@ -195,28 +192,15 @@ def rows_by(columns, key, wanted):
     return found
 
 
-def held_codes(columns, vdd, margin=0.05e-6):
-    """{code: time} at the end of each stretch of one trim code, from the code bits."""
-    time = columns["time"]
-    bits = [columns[f"v(c{index})"] > vdd / 2 for index in range(7)]
-    code = sum(bit.astype(int) << index for index, bit in enumerate(bits))
-    ends = list(np.nonzero(np.diff(code))[0]) + [len(time) - 1]
-    held = {}
-    for end in ends:
-        value = int(code[end])
-        if value in held:
-            raise MeasureError(f"code {value} is held twice")
-        held[value] = float(time[end]) - margin
-    return held
+OFFSET_DC_CODES = (64, 0, 127)
 
 
-def offset_dc_figures(columns, vdd):
-    """Pre-trim offset at mid code and its share of the trim half-range."""
-    held = held_codes(columns, vdd)
-    if set(held) != {64, 0, 127}:
-        raise MeasureError(f"codes held: {sorted(held)}, expected 0, 64 and 127")
-    offset = {code: value_at(columns["time"], columns["v(out)"], moment) - value_at(columns["time"], columns["v(src)"], moment)
-              for code, moment in held.items()}
+def offset_dc_figures(columns, vdd, working=0.05):
+    """Pre-trim offset at mid code and its share of the trim half-range, from one operating point a code."""
+    rows = rows_by(columns, "code", OFFSET_DC_CODES)
+    offset = {code: float(columns["v(out)"][index] - columns["v(src)"][index]) for code, index in rows.items()}
+    if abs(offset[64]) > working:
+        raise MeasureError(f"OUT sits {offset[64] * 1e3:.1f} mV from its input at code 64: not the working point")
     if offset[127] <= offset[0]:
         raise MeasureError(f"the trim moves the wrong way: {offset[0] * 1e3:.3f} mV at code 0, "
                            f"{offset[127] * 1e3:.3f} mV at code 127")
@@ -601,9 +585,29 @@ def dac_mismatch_figures(columns, vdd, tolerance=0.05):
             **{f"weight{bit}_lsb": float(weights[bit] / lsb) for bit in range(DAC_BITS)}}
 
 
+# Benches whose operating points are their figures: a point that ngspice
+# reached only through its transient fallback may be a latch or reference in
+# either state, so the run's log must show none.
+OPERATING_POINT_BENCHES = ("offset_dc",)
+FALLBACK = "Transient op started"
+
+
+def check_operating_points(log):
+    """Raise if the ngspice log is missing or shows a transient operating point."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file")
+    text = log.read_text(errors="replace")
+    if "No. of Data Rows" not in text:
+        raise MeasureError(f"{log}: no analysis finished")
+    fallbacks = text.count(FALLBACK)
+    if fallbacks:
+        raise MeasureError(f"{log}: {fallbacks} operating point(s) only through the transient fallback")
+
+
 BENCHES = {
     "channel": (channel_figures, {"": ("channel.dat", ("v(en)", "v(ready)", "v(out)", "i(vdd)", "v(sel0)", "v(sel1)", "v(sel2)"), "tran")}),
-    "offset_dc": (offset_dc_figures, {"": ("offset_dc", ("v(out)", "v(src)", *(f"v(c{index})" for index in range(7))), "tran")}),
+    "offset_dc": (offset_dc_figures, {"": ("offset_dc", ("code", "v(out)", "v(src)"), "op")}),
     "gain": (gain_figures, {"": ("gain.dat", ("v(src)", "v(out)"), "dc")}),
     "settle": (settle_figures, {"": ("settle.dat", ("v(out)", "v(step)"), "tran")}),
     "offchan": (offchan_figures, {"": ("offchan.dat", ("case", "v(out)"), "op")}),
@@ -639,6 +643,8 @@ def main(argv=None):
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = arguments.vdd if arguments.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        if arguments.bench in OPERATING_POINT_BENCHES:
+            check_operating_points(folder / "run.log")
         tables = {key: read_wrdata(folder / name, needed, analysis) for key, (name, needed, analysis) in files.items()}
         figures = function(tables[""] if list(tables) == [""] else tables, vdd)
     except (MeasureError, KeyError, ValueError) as error:

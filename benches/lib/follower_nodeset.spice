@@ -1,8 +1,8 @@
 * ============================================================================
 * follower_nodeset.spice     operating-point seeds for a follower named xdut
 * ============================================================================
-* Seeds near the working state for the operating points of the gain and
-* offchan benches, because the comparator's latch is bistable and the
+* Seeds near the working state for the operating points of the gain, offchan
+* and offset_dc benches, because the comparator's latch is bistable and the
 * reference has a zero-current state.
 .nodeset v(xdut.xdriven.xcore.xcomp.q)=0 v(xdut.xdriven.xcore.xcomp.qb)={vdd}
 +        v(xdut.xdriven.xcore.xbias.sense)={vdd} v(xdut.xdriven.xcore.xbias.gn)=0.30
