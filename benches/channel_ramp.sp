@@ -10,8 +10,11 @@ UNAMUX channel with EN tied to VDD while the supplies ramp, either first
 * Supplies
 * ----------------------------------------------------------------------------
 * The first supply rises in 1 us from 1 us, the second from 10 us over
-* 100 us. The host's clock runs from the start on its own supply.
+* 100 us. The host's clock runs from the start on its own supply. The run ends
+* 5 us or more after the latest READY (133 us at ff_hot with VDDIO last, 152 us
+* at tt with VDDIO first).
 .param io_first   = 0
+.param t_stop     = {io_first ? 157e-6 : 138e-6}
 .param vdd_start  = {io_first ? 10e-6 : 1e-6}
 .param vdd_end    = {io_first ? 110e-6 : 2e-6}
 .param io_start   = {io_first ? 1e-6 : 10e-6}
@@ -49,9 +52,11 @@ xhsel0 sel0 0     host 0 sg13g2_buf_1
 xdut in0 in1 in2 in3 in4 in5 in6 in7 out sel0 sel1 sel2 vdd clk ready vdd vddio 0 unamux
 cadc out 0 2p
 
+.tran 50n {t_stop}
+
 .control
 save v(vdd) v(vddio) v(ready) v(out) v(src4) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc5) i(vsrc6) i(vsrc7)
-tran 50n 160u
+run
 set wr_singlescale
 set wr_vecnames
 wrdata channel_ramp.dat v(vdd) v(vddio) v(ready) v(out) v(src4) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc5) i(vsrc6) i(vsrc7)

@@ -64,6 +64,11 @@ xload_n  load_n load_n 0 0 sg13_lv_nmos w=40u l=1u ng=8
 * 128-code sweep agreed with the weights within 0.01 LSB at every step.
 set wr_singlescale
 set wr_vecnames
+
+* Newton's method alone never found these points, so each goes straight to
+* gmin stepping.
+option noopiter
+
 let codes = vector(10)
 let codes[0] = 0
 let codes[1] = 1

@@ -8,10 +8,11 @@ UNAMUX phase-A recovery of the buffer from a railed trial
 .param prior = 0
 .param vin   = 0.6
 
-* Supplies ramp up from zero; the bias and the DAC settle before 10 us.
-vdd   vdd   0 pwl(0 0 1u {vdd})
-vddio vddio 0 pwl(0 0 1u {vddio})
-vhost host  0 pwl(0 0 1u {vdd})
+* The run starts from the operating point with the buffer following, the
+* state that the bias and the DAC reach about 10 us after EN.
+vdd   vdd   0 {vdd}
+vddio vddio 0 {vddio}
+vhost host  0 {vdd}
 
 vsrc  src  0 {vin}
 vpark park 0 0.6
@@ -24,21 +25,22 @@ rp5  park in5 20k
 rp6  park in6 20k
 rp7  park in7 20k
 
-* An open-loop trial with code 0 or 127 rails OUT from 10 us. S_SHORT opens at
-* 15 us, and half a cycle later S_FB closes, Cc connects and code 64 is applied.
-vfb    fb    0 pwl(0 0 15.5u 0 15.501u {vdd})
-vshort short 0 pwl(0 0 10u 0 10.001u {vdd} 15u {vdd} 15.001u 0)
-vc0 c0 0 pwl(0 {vdd*(floor(prior/1)  - 2*floor(prior/2))}   15.5u {vdd*(floor(prior/1)  - 2*floor(prior/2))}   15.501u 0)
-vc1 c1 0 pwl(0 {vdd*(floor(prior/2)  - 2*floor(prior/4))}   15.5u {vdd*(floor(prior/2)  - 2*floor(prior/4))}   15.501u 0)
-vc2 c2 0 pwl(0 {vdd*(floor(prior/4)  - 2*floor(prior/8))}   15.5u {vdd*(floor(prior/4)  - 2*floor(prior/8))}   15.501u 0)
-vc3 c3 0 pwl(0 {vdd*(floor(prior/8)  - 2*floor(prior/16))}  15.5u {vdd*(floor(prior/8)  - 2*floor(prior/16))}  15.501u 0)
-vc4 c4 0 pwl(0 {vdd*(floor(prior/16) - 2*floor(prior/32))}  15.5u {vdd*(floor(prior/16) - 2*floor(prior/32))}  15.501u 0)
-vc5 c5 0 pwl(0 {vdd*(floor(prior/32) - 2*floor(prior/64))}  15.5u {vdd*(floor(prior/32) - 2*floor(prior/64))}  15.501u 0)
-vc6 c6 0 pwl(0 {vdd*(floor(prior/64) - 2*floor(prior/128))} 15.5u {vdd*(floor(prior/64) - 2*floor(prior/128))} 15.501u {vdd})
+* An open-loop trial with code 0 or 127 rails OUT from 0.1 us. S_SHORT opens
+* at 5.1 us, and half a cycle later S_FB closes, Cc connects and code 64 is
+* applied.
+vfb    fb    0 pwl(0 0 5.6u 0 5.601u {vdd})
+vshort short 0 pwl(0 0 0.1u 0 0.101u {vdd} 5.1u {vdd} 5.101u 0)
+vc0 c0 0 pwl(0 {vdd*(floor(prior/1)  - 2*floor(prior/2))} 5.6u {vdd*(floor(prior/1)  - 2*floor(prior/2))} 5.601u 0)
+vc1 c1 0 pwl(0 {vdd*(floor(prior/2)  - 2*floor(prior/4))} 5.6u {vdd*(floor(prior/2)  - 2*floor(prior/4))} 5.601u 0)
+vc2 c2 0 pwl(0 {vdd*(floor(prior/4)  - 2*floor(prior/8))} 5.6u {vdd*(floor(prior/4)  - 2*floor(prior/8))} 5.601u 0)
+vc3 c3 0 pwl(0 {vdd*(floor(prior/8)  - 2*floor(prior/16))} 5.6u {vdd*(floor(prior/8)  - 2*floor(prior/16))} 5.601u 0)
+vc4 c4 0 pwl(0 {vdd*(floor(prior/16) - 2*floor(prior/32))} 5.6u {vdd*(floor(prior/16) - 2*floor(prior/32))} 5.601u 0)
+vc5 c5 0 pwl(0 {vdd*(floor(prior/32) - 2*floor(prior/64))} 5.6u {vdd*(floor(prior/32) - 2*floor(prior/64))} 5.601u 0)
+vc6 c6 0 pwl(0 {vdd*(floor(prior/64) - 2*floor(prior/128))} 5.6u {vdd*(floor(prior/64) - 2*floor(prior/128))} 5.601u {vdd})
 
-* before 10 us the buffer follows, so the prior-in starts from the balanced state
-vcc cc 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 15.5u 0 15.501u {vdd})
-vfbpre fbpre 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+* before 0.1 us the buffer follows, so the trial starts from the balanced state
+vcc cc 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 5.6u 0 5.601u {vdd})
+vfbpre fbpre 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0)
 xor_fb fbany fb fbpre host 0 sg13g2_or2_1
 
 * The comparator loads OUT as in the channel: its divider is on and its
@@ -63,7 +65,7 @@ foreach case 0 1 2 3
   alterparam vin = $level
   reset
   save v(out) v(fb) v(src)
-  tran 5n 20u
+  tran 5n 10.1u
   wrdata phase_a$case v(out) v(fb) v(src)
   destroy all
 end

@@ -585,10 +585,10 @@ def dac_mismatch_figures(columns, vdd, tolerance=0.05):
             **{f"weight{bit}_lsb": float(weights[bit] / lsb) for bit in range(DAC_BITS)}}
 
 
-# Benches whose operating points are their figures: a point that ngspice
+# Benches whose figures rest on their operating points: a point that ngspice
 # reached only through its transient fallback may be a latch or reference in
 # either state, so the run's log must show none.
-OPERATING_POINT_BENCHES = ("offset_dc",)
+OPERATING_POINT_BENCHES = ("offset_dc", "phase_a")
 FALLBACK = "Transient op started"
 
 
