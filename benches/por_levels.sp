@@ -41,7 +41,7 @@ cpor_b   por_b 0 5f
 set wr_singlescale
 set wr_vecnames
 * both ramps are back at their low level by 1.65 ms at the highest supplies
-tran 1n 1.7m 0 0.5u
+tran 1n 1.7m 0 1u
 wrdata por_levels v(vdd_a) v(por_a) v(vddio_b) v(por_b) v(vdd_b)
 .endc
 .end
