@@ -23,9 +23,10 @@ rp5   low  in5 20k
 rp6   low  in6 20k
 
 * EN rises at 5 us on channel 4; SEL moves to channel 7 at 20 us, in the
-* middle of the bit decisions.
+* middle of the bit decisions. The host's clock starts half a cycle before EN,
+* since EN low holds the logic in reset and earlier edges do nothing.
 ven   en_h   0 pwl(0 0 5u 0 5.001u {vdd})
-vclk  clk_h  0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+vclk  clk_h  0 pulse(0 {vdd} 4.5u 1n 1n 0.499u 1u)
 vsel  sel_h  0 pwl(0 0 20u 0 20.001u {vdd})
 xhen   en   en_h  host 0 sg13g2_buf_1
 xhclk  clk  clk_h host 0 sg13g2_buf_1

@@ -26,8 +26,10 @@ rp5  low  in5 20k
 rp6  high in6 20k
 rp7  low  in7 20k
 
+* The host's clock starts half a cycle before EN, since EN low holds the logic
+* in reset and earlier edges do nothing.
 ven  en_h  0 pwl(0 0 5u 0 5.001u {vdd})
-vclk clk_h 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+vclk clk_h 0 pulse(0 {vdd} 4.5u 1n 1n 0.499u 1u)
 xhen   en   en_h  host 0 sg13g2_buf_1
 xhclk  clk  clk_h host 0 sg13g2_buf_1
 xhsel2 sel2 host  host 0 sg13g2_buf_1
@@ -39,7 +41,7 @@ cadc out 0 2p
 
 .control
 save v(en) v(ready) v(out) v(src)
-tran 50n 46u
+tran 50n 45u
 set wr_singlescale
 set wr_vecnames
 wrdata offset_cal.dat v(en) v(ready) v(out) v(src)

@@ -38,14 +38,15 @@ cadc out 0 2p
 
 * One operating point a code, each from the seeds of follower_nodeset.spice.
 * Newton's method alone never converged on the core, so each goes straight to
-* gmin stepping, whose steps give up after 20 iterations and shrink (a tenth
-* fewer iterations than the default 50). tools/measure.py refuses a run in
-* which any of them fell back to ngspice's transient operating point.
+* gmin stepping. Its steps give up after 15 iterations and shrink, which
+* takes fewer iterations in all than the default limit of 50. tools/measure.py
+* refuses a run in which any point fell back to ngspice's transient operating
+* point.
 .control
 set wr_singlescale
 set wr_vecnames
 option noopiter
-option itl2=20
+option itl2=15
 let high = @vc6[dc]
 op
 let code = 64

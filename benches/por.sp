@@ -49,7 +49,7 @@ foreach case 0 1 2 3 4 5 6 7
   alterparam io_first = $first
   reset
   save v(vdd) v(vddio) v(por_n)
-  tran 20n $t_stop
+  tran 50n $t_stop
   wrdata por$case v(vdd) v(vddio) v(por_n)
   destroy all
 end
@@ -63,7 +63,7 @@ alterparam step = 0.05
 alterparam ripple = 0.02
 reset
 save v(vdd) v(vddio) v(por_n) v(xdut.rising)
-tran 20n 240u
+tran 50n 240u
 wrdata por_disturb v(vdd) v(vddio) v(por_n) v(xdut.rising)
 .endc
 .end

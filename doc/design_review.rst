@@ -270,7 +270,7 @@ The same review asked for the repairs below. Each is covered as listed.
    * - READY rose to 0.19 V during the 1 us supply ramp.
      - A real path in the output buffer, not the bridge; a 24 fF capacitor
        holds it under 30 mV.
-     - ready_powerup row of the channel bench
+     - ready_powerup row (powerup bench, 5 ns step through the ramp)
    * - phase_a was loaded without the comparator and recovered toward
        0.6 V only.
      - The comparator and its reset load OUT as in the channel, and four
@@ -283,3 +283,32 @@ The same review asked for the repairs below. Each is covered as listed.
    * - Regular arrays were typed out by scripts that were not kept.
      - tools/gen_bias_units.py and tools/gen_dac_units.py print them.
      - tests that compare their output with the cells
+
+6 Review of the built specification
+-----------------------------------
+
+The channel as built, with the OTA drawn, the model, the logic's bench and
+flow and the datasheet (commit e63aebb), was reviewed by reading it and by
+short runs outside the project. The finding below is repaired. Its other
+findings (F1 to F7) are not repaired yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - On a fresh clone ``make channel`` stopped for want of the OTA's GDS,
+       since its target did not depend on the layout, and on a fresh
+       machine neither README command installed pytest or gdstk.
+     - serious
+     - ``make channel`` depends on ``deps``, ``rtl`` and ``layout``;
+       ``make check`` reaches ``deps`` through ``all``. ``deps`` installs
+       the packages pinned in requirements.txt and patch.
+     - ``make channel`` as the first command on a fresh clone of c494313,
+       and ``.ci/run`` (``make check``) on a fresh clone of RUNID, each
+       with pytest and gdstk removed first

@@ -152,6 +152,7 @@ def main(argv=None):
     except (CompareError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"compare_runs: {error}", file=sys.stderr)
         return 1
+    print(f"<!-- written by tools/compare_runs.py from {arguments.before} and {arguments.after}; not edited by hand -->\n")
     sys.stdout.write("\n".join(sections))
     print(f"\nRows beyond their tolerance, new or gone: {beyond}.")
     return 0

@@ -10,6 +10,6 @@ The logic's output bridge held q_ready at 0 V from the first time step, so the b
 
 ## Fix
 
-A 24 fF cap_cmim from READY to VSS inside the channel holds the coupled level to 15 mV with no load outside (bench `channel`, tt). The figure ready_powerup_v of the channel bench, held by a row of the project's own at 0.1 V, covers it at every corner.
+A 24 fF cap_cmim from READY to VSS inside the channel holds the coupled level to 15 mV with no load outside (bench `channel`, tt). The figure ready_v of the powerup bench, the channel over its first 2 us at a 5 ns step, is held by a row of the project's own at 0.1 V at every corner.
 
 por_n shows the same 0.19 V lift at 0.27 V of VDD. It enters the logic through a bridge whose threshold is half the rated VDD, and no gate can act at 0.27 V, so it is left as it is.
