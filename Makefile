@@ -152,6 +152,22 @@ doc/plots/calibration_yield.png: tools/plot_curves.py $(PLOTS)/model_tt.log $(PL
 	$(PYTHON) tools/plot_curves.py yield $(PLOTS)/model_tt $(PLOTS)/model_ss_cold $(PLOTS)/model_ff_hot --out $@
 
 # ----------------------------------------------------------------------------
+# Figures of two sign-off runs
+# ----------------------------------------------------------------------------
+# Each run folder holds the values.csv of every configuration from
+# build/signoff/NAME/spec, copied by hand after a CI run.
+
+RUN_BEFORE := doc/runs/e63aebb
+RUN_AFTER  := doc/runs/64eccd7
+
+.PHONY: compare
+
+compare: doc/figures_before_after.md
+
+doc/figures_before_after.md: tools/compare_runs.py $(wildcard $(RUN_BEFORE)/*.csv $(RUN_AFTER)/*.csv)
+	$(PYTHON) tools/compare_runs.py $(RUN_BEFORE) $(RUN_AFTER) signoff/unamux.toml signoff/unamux_ota.toml > $@
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 

@@ -310,5 +310,5 @@ findings (F1 to F7) are not repaired yet.
        ``make check`` reaches ``deps`` through ``all``. ``deps`` installs
        the packages pinned in requirements.txt and patch.
      - ``make channel`` as the first command on a fresh clone of c494313,
-       and ``.ci/run`` (``make check``) on a fresh clone of RUNID, each
+       and ``.ci/run`` (``make check``) on a fresh clone of 64eccd7, each
        with pytest and gdstk removed first

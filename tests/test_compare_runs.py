@@ -95,6 +95,16 @@ def test_new_and_gone_rows(tmp_path, limits):
     assert verdicts == ["gone", "new"]
 
 
+def test_place_split_by_parameters(tmp_path, limits):
+    before = compare_runs.read_values(values(tmp_path / "a.csv", [("offset", "tt", 0.4, "mV")]))
+    after = compare_runs.read_values(values(tmp_path / "b.csv", [
+        ("offset", "tt cload=1e-12", 0.4, "mV"), ("offset", "tt cload=3e-12", 0.6, "mV"),
+        ("offset", "ttx", 0.4, "mV")]))
+    lines = compare_runs.compare(before, after, limits)
+    assert [(line[1], line[-1]) for line in lines] == [("tt cload=1e-12", "within"), ("tt cload=3e-12", "beyond"),
+                                                        ("ttx", "new")]
+
+
 def test_row_without_spec_fails(tmp_path, limits):
     rows = compare_runs.read_values(values(tmp_path / "a.csv", [("stray", "tt", 1.0, "mV")]))
     with pytest.raises(compare_runs.CompareError, match="stray"):

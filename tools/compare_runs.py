@@ -96,23 +96,36 @@ def tolerance(value, unit, low, high):
 
 
 def compare(before, after, limits):
-    """One line a row and place: (row, where, before, after, tolerance, unit, verdict)."""
+    """One line a row and place: (row, where, before, after, tolerance, unit, verdict).
+
+    A place of the earlier run that the later one splits by parameters (tt
+    into "tt cload=1e-12" and "tt cload=3e-12") is compared with each part.
+    """
     earlier = {(row, where, occurrence): (value, unit) for row, where, occurrence, value, unit in before}
     later = {(row, where, occurrence): (value, unit) for row, where, occurrence, value, unit in after}
-    lines = []
-    for key in list(earlier) + [key for key in later if key not in earlier]:
+    pairs, matched = [], set()
+    for key in earlier:
         row, where, _ = key
+        parts = [key] if key in later else [other for other in later
+                                            if other[0] == row and other[1].startswith(where + " ")]
+        pairs += [(key, part) for part in parts] or [(key, None)]
+        matched.update(parts)
+    pairs += [(None, key) for key in later if key not in matched]
+
+    lines = []
+    for old_key, new_key in pairs:
+        row, where, _ = new_key or old_key
         if row not in limits:
             raise CompareError(f"row {row} is in a run but in no [[spec]] of the configuration")
-        if key not in later:
-            value, unit = earlier[key]
+        if new_key is None:
+            value, unit = earlier[old_key]
             lines.append((row, where, value, None, None, unit, "gone"))
             continue
-        if key not in earlier:
-            value, unit = later[key]
+        if old_key is None:
+            value, unit = later[new_key]
             lines.append((row, where, None, value, None, unit, "new"))
             continue
-        (old, unit), (new, _) = earlier[key], later[key]
+        (old, unit), (new, _) = earlier[old_key], later[new_key]
         allowed = tolerance(old, unit, *limits[row])
         lines.append((row, where, old, new, allowed, unit, "within" if abs(new - old) <= allowed else "beyond"))
     return lines
@@ -126,8 +139,9 @@ def number(value):
     return "" if value is None else f"{value:.6g}"
 
 
-def table(name, lines):
-    text = [f"### {name}", "", "| Row | Where | Before | After | Change | Tolerance | Unit | Verdict |",
+def table(index, name, lines):
+    text = [f"## {index} {name}", "", f"The rows of the configuration {name} are listed below.", "",
+            "| Row | Where | Before | After | Change | Tolerance | Unit | Verdict |",
             "|-----|-------|-------:|------:|-------:|----------:|------|---------|"]
     for row, where, old, new, allowed, unit, verdict in lines:
         change = None if old is None or new is None else new - old
@@ -144,15 +158,22 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     sections, beyond = [], 0
     try:
-        for config in map(Path, arguments.configs):
+        for index, config in enumerate(map(Path, arguments.configs), start=1):
             lines = compare(read_values(Path(arguments.before) / f"{config.stem}.csv"),
                             read_values(Path(arguments.after) / f"{config.stem}.csv"), read_limits(config))
             beyond += sum(line[-1] != "within" for line in lines)
-            sections.append(table(config.stem, lines))
+            sections.append(table(index, config.stem, lines))
     except (CompareError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"compare_runs: {error}", file=sys.stderr)
         return 1
+    before, after = Path(arguments.before).name, Path(arguments.after).name
+    floors = ", ".join(f"{value:g} {unit}" for unit, value in FLOORS.items() if unit)
     print(f"<!-- written by tools/compare_runs.py from {arguments.before} and {arguments.after}; not edited by hand -->\n")
+    print("# UNAMUX figures of two sign-off runs\n")
+    print(f"Every row's figure in the sign-off run of {before} and in that of {after} is listed below at each place "
+          f"it runs. A row's tolerance is a tenth of its margin to the nearest limit in the run of {before}, or the "
+          f"floor of its unit where that is larger, and 1 % of the figure where the row has no limit. The floors are "
+          f"{floors}, and zero for a figure without a unit.\n")
     sys.stdout.write("\n".join(sections))
     print(f"\nRows beyond their tolerance, new or gone: {beyond}.")
     return 0

@@ -16,7 +16,7 @@ UNAMUX is an eight-input analog monitor multiplexer with a self-calibrating buff
 
 ## 1 Results
 
-The datasheet (doc/datasheet.md) gives the channel's figures over the three corners, its timing, rules of use and curves. The table below is the sign-off of the channel from the CI run of commit 3f2cce7 (`.ci/run` on a clean clone with an empty HOME, 52 minutes on 8 cores). Every figure that the earlier runs of 1c64053 and aa21a76 also gave came out the same. The OTA is drawn (doc/unamux_ota_layout.png), and every bench that contains it simulates its extracted netlist (C only, from Magic); those figures are marked extracted. The other blocks are not drawn, so the block benches and the rest of each channel are schematic. The run takes over 30 minutes because most of it is spent in 21 transients of the whole channel with the logic in d_cosim (calibration, channel stepping and supply ramps, the longest 170 us of simulated time). A row marked pending stands in `signoff/pending` with its reason. The last line of the channel's run was SIGNOFF OPEN, with dac_dnl its only failing item, and that of the OTA's own sign-off SIGNOFF PASS. All four planted faults were caught: the OTA's merged wells fail LVS, the reference without its start-up branch fails reference_start_time, the logic with S_SHORT closing a cycle late fails logic_bench, and the DAC master drawn 50 um long in place of 5 um fails model_offset_cal (the model's worst offset after calibration rose to 1.66 to 2.03 mV over the corners, from 0.34 to 0.65 mV).
+The datasheet (doc/datasheet.md) gives the channel's figures over the three corners, its timing, rules of use and curves. The table below is the sign-off of the channel from the CI run of commit 64eccd7 (`.ci/run` on a clean clone with an empty HOME, 17 minutes on 8 cores, section 2). Every figure of the earlier run of e63aebb came out within its tolerance in this one, but READY at ff_hot, which moved by one clock cycle (doc/signoff_cost.md). The OTA is drawn (doc/unamux_ota_layout.png), and every bench that contains it simulates its extracted netlist (C only, from Magic); those figures are marked extracted. The other blocks are not drawn, so the block benches and the rest of each channel are schematic. A row marked pending stands in `signoff/pending` with its reason. The last line of the channel's run was SIGNOFF OPEN, with dac_dnl its only failing item, and that of the OTA's own sign-off SIGNOFF PASS. All four planted faults were caught: the OTA's merged wells fail LVS, the reference without its start-up branch fails reference_start_time, the logic with S_SHORT closing a cycle late fails logic_bench, and the DAC master drawn 50 um long in place of 5 um fails model_offset_cal (the model's worst offset after calibration rose to 1.66 to 2.03 mV over the corners, from 0.34 to 0.65 mV).
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |-----|-------|--------------|-------|---------|--------|
@@ -55,10 +55,10 @@ The rows of the project's own are listed below in the same way.
 | en_ramp_ready, READY after both supplies are in range, EN on VDD, VDDIO last | 0 us min | 12.5 us | ss_cold | extracted | met |
 | en_ramp_error, abs(OUT - IN) from READY on, same run | 1 mV max | 0.107 mV | ss_cold | extracted | met |
 | io_first_ready, io_first_error, VDDIO first, VDD over 100 us | 0 us min, 1 mV max | 42.5 us, 0.102 mV | tt | extracted | met |
-| io_first_inputs, current out of an unselected source, VDD off | 20 pA max | 0.24 pA | tt | extracted | met |
+| io_first_inputs, current out of an unselected source, VDD off | 20 pA max | 0.23 pA | tt | extracted | met |
 | cal_ends, offset after calibration on 0.25 V and 0.9 V | 1 mV max | 0.432 mV | ff_hot, 0.25 V | extracted | met |
 | sel_change, OUT on the new channel from READY on | 1 mV max | 0.054 mV | tt | extracted | met |
-| dac_dnl, mean plus and minus 3 sigma of 30 samples | 0.7 LSB max | 0.815 LSB | ss_cold | schematic | pending, four attempts recorded |
+| dac_dnl, mean plus and minus 3 sigma of 30 samples | 0.7 LSB max | 0.816 LSB | ss_cold | schematic | pending, four attempts recorded |
 | model_trim_cover, the model's pre-trim sigma over trim half-range | 0.2222 max | 0.138 | ss_cold | model | met |
 | model_offset_cal, the model's worst offset after calibration over 1000 draws | 1 mV max | 0.65 mV | tt | model | met |
 | switch_unpowered, current between inputs, VDDIO on, VDD off | 20 pA max | 6.3 pA | ss_cold | schematic | met |
@@ -97,6 +97,20 @@ The tests that CI runs (build from source, the OTA's drawing, pytest, `signoff r
 make check
 ```
 
+Each of the two commands works as the first command on a fresh clone. Both start with `make deps`, which installs the Python packages pinned in requirements.txt (numpy, pytest, gdstk, klayout) with pip and, where it is missing, patch from Debian's packages for the sign-off's planted faults; `make channel` then builds the logic and the OTA's layout that its bench simulates. `.ci/run` installs make where it is missing and runs `make check`.
+
+`.ci/run` on a clean clone of 64eccd7 with an empty HOME took 97.7 CPU-minutes (96.5 user, 1.2 sys) and 17.0 minutes of wall time on this machine's 8 cores. Each part's share is listed below. The benches' shares are the durations of their runs, each of which uses one core, and the rest is the build, the tests, DRC, LVS and extraction.
+
+| Part | CPU-minutes |
+|------|------------:|
+| unamux, benches of its rows | 84.6 |
+| unamux, planted faults | 5.9 |
+| unamux_ota, loop and kit rules | 4.4 |
+| build, pytest, DRC, LVS, extraction and the sign-off's own work | 2.8 |
+| total | 97.7 |
+
+On a machine with 2 cores the run takes about 50 minutes, inside CI's limit of 120 minutes. The same run of e63aebb took 345 CPU-minutes (UNAMUX plan review, section 4). doc/signoff_cost.md gives each bench's cost before and after and what changed, and `make compare` writes every row's figure in both runs with its tolerance (doc/figures_before_after.md).
+
 The calibration logic's two Icarus benches (self-checking bench and reset test) run with `make logic`, and its route through the kit's stock OpenROAD flow with `make flow` (flow/README.md). Both also run in CI as command benches of the sign-off, as does the model (`model/unamux_model.py`).
 
 Outside CI, `make layout-png` draws doc/unamux_ota_layout.png from the GDS, `make plots` runs the benches behind the datasheet's curves into build/plots and draws them into doc/plots (it needs matplotlib, which CI does not install), and `make crossings` runs each block's shortest bench at the corners of `benches/crossings.toml` (doc/crossings.md).
@@ -131,7 +145,8 @@ The selected channel must stay within 0.25 to 0.9 V from EN rising to READY, bec
 | model/ | the model of offset, gain error, leakage and noise, run as a command bench |
 | flow/ | the OpenROAD flow's configuration and run script for the calibration logic |
 | benches/ | ngspice decks, one a row group; benches/lib holds their fixtures; benches/crossings.toml the crossing corners |
-| tools/ | gm/ID tables over VBS (gmid.py), bench figures (measure.py), the kit rules measured on the GDS (kit_rules.py), the flow's report reader (flow_report.py), the datasheet's curves (plot_curves.py), generators of the typed arrays |
+| tools/ | gm/ID tables over VBS (gmid.py), bench figures (measure.py), the kit rules measured on the GDS (kit_rules.py), the flow's report reader (flow_report.py), the datasheet's curves (plot_curves.py), the comparison of two sign-off runs (compare_runs.py), generators of the typed arrays |
 | signoff/ | the two sign-off configurations, their parts, the copy of the locked limits, the pending list |
 | tests/ | pytest for the tools, tests/cases, and deliberate fault patches in tests/faults |
-| doc/ | datasheet, design review, design failure notes, crossing runs, layout plot, curves in doc/plots |
+| doc/ | datasheet, design review, design failure notes, crossing runs, sign-off cost, layout plot, curves in doc/plots, the figures of sign-off runs in doc/runs |
+| requirements.txt | the pinned Python packages that `make deps` installs |

@@ -4,7 +4,7 @@ UNAMUX is an eight-input analog monitor multiplexer with a self-calibrating unit
 
 The buffer's input pair is bulk-driven. Two sg13_lv pMOS, each in its own n-well, take the signal on their wells while their gates sit at a bias that follows a replica of the fold node. This gives an input range of 0.25 to 0.9 V on a 1.08 V supply without a complementary pair. Because gmb is only 0.12 to 0.15 of gm in this kit, every input-referred figure (offset, noise and the trim step) is referred through gm/gmb, and the OTA was sized from gmb/ID tables over VBS.
 
-Unless stated otherwise, every figure here comes from the CI run of commit 3f2cce7 (`.ci/run` on a clean clone, `signoff run` on every configuration). Figures marked extracted come from benches that simulate the OTA's extracted netlist (capacitance from Magic) with the other blocks as schematic, with their junction areas and estimated wire loads. Figures marked schematic come from benches of schematic blocks alone, and figures marked model from the Python model of section 9.
+Unless stated otherwise, every figure here comes from the CI run of commit 64eccd7 (`.ci/run` on a clean clone, `signoff run` on every configuration). Figures marked extracted come from benches that simulate the OTA's extracted netlist (capacitance from Magic) with the other blocks as schematic, with their junction areas and estimated wire loads. Figures marked schematic come from benches of schematic blocks alone, and figures marked model from the Python model of section 9.
 
 ## 1 Design
 
@@ -117,7 +117,7 @@ The timing of the control pins is listed below.
 | Parameter | Value | From |
 |-----------|-------|------|
 | EN rising to READY rising | 36 rising edges of CLK, 35.5 us at 1 MHz | logic bench, channel runs |
-| EN rising to OUT within 1 mV with READY high | 35.5 us (tt), 36.5 us (ss_cold, ff_hot) | ready row, extracted |
+| EN rising to OUT within 1 mV with READY high | 35.5 us (tt, ff_hot), 36.5 us (ss_cold); at ff_hot the power-on reset is released within 1 ns of a CLK edge, so READY comes at 35.5 or 36.5 us | ready row, extracted |
 | EN falling, or POR, to READY falling and switches open | asynchronous, through the reset and the output buffers | logic bench with CLK stopped (RTL, no gate delays) |
 | SEL capture for calibration | 5th rising edge of CLK after EN | logic bench |
 | SEL after READY to OUT within 1 mV | 2.13 us at worst (settling row) | settle row, extracted |
@@ -190,7 +190,7 @@ The figures below are measured and not met. Each stands in the sign-off's pendin
 
 | Row | Best figure | Limit | Where | Attempts | Record |
 |-----|-------------|-------|-------|----------|--------|
-| dac_dnl, DAC DNL at the worst code | 0.815 LSB | 0.7 LSB max | ss_cold, schematic | four, none adopted | failure note on the DAC's DNL under mismatch |
+| dac_dnl, DAC DNL at the worst code | 0.816 LSB | 0.7 LSB max | ss_cold, schematic | four, none adopted | failure note on the DAC's DNL under mismatch |
 | por_vddio at the crossings, VDDIO at POR release | 2.32 V | 2.5 V min | ff_hot_wcs crossing, schematic | three, none adopted (best 2.605 V) | failure note on the VDDIO level; doc/crossings.md |
 | crossing_loop_gain, loop gain | 61.5 dB | 66 dB min | ff_hot_low crossing, extracted | three, none adopted (best 65.4 dB) | failure note on the loop gain at ff_hot_low |
 | drift (stretch), offset drift from -20 to 105 C | 2.35 mV | 1.5 mV max | every corner, model | none | failure note on the trim weight's drift |
@@ -199,7 +199,7 @@ The DAC's DNL leaves the offset after calibration well inside its limit, because
 
 ## 12 Curves
 
-Each curve below is drawn by `tools/plot_curves.py` (`make plots`) from the named `signoff sim` runs in build/plots, on the same design as the CI run.
+Each curve below is drawn by `tools/plot_curves.py` (`make plots`) from the named `signoff sim` runs in build/plots, on the same design as the CI run, with the benches' earlier print steps of 5 and 2 ns (UNAMUX sign-off cost, section 2).
 
 The curves are listed below. Every run simulates the OTA extracted, except the layout plot and the model's histogram.
 

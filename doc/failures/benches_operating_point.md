@@ -12,4 +12,4 @@ With EN low most nodes of the core have no DC path, and the bias, the DAC line a
 
 The channel, offset_cal, phase_a, offset_dc and dac_start benches ramp the supplies from zero in 1 us and take their figures from a transient, so the first operating point is the trivial one with every node at zero. offset_dc holds each trim code for 4 us and reads the settled output at the end of each. The gain, offchan, loop and noise benches still solve an operating point, which converged at every corner in the CI run, three of them only through ngspice's transient fallback.
 
-Once the follower and broken-loop fixtures held the comparator's coupling node at VMID (repairs of the first channel in the design review), every operating point of a powered core converged through gmin stepping, with no transient fallback in the CI run of e63aebb. offset_dc and phase_a therefore solve operating points again: offset_dc one a trim code, phase_a its starting point with the buffer following. tools/measure.py fails a run of either whose log shows a transient operating point, and every sample converged without one in the CI run of RUNID.
+Once the follower and broken-loop fixtures held the comparator's coupling node at VMID (repairs of the first channel in the design review), every operating point of a powered core converged through gmin stepping, with no transient fallback in the CI run of e63aebb. offset_dc and phase_a therefore solve operating points again: offset_dc one a trim code, phase_a its starting point with the buffer following. tools/measure.py fails a run of either whose log shows a transient operating point, and every sample converged without one in the CI run of 64eccd7.

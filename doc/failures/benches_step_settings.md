@@ -23,4 +23,4 @@ Most of the whole channel's time steps fall on the edges of its standard cells. 
 
 ## Fix
 
-The charge floor of 1 pC (benches/lib/channel_step.spice) is set only in the four whole-channel transients with the logic (channel, offset_cal, channel_ramp, channel_sel), which it made about three times faster with no figure moved beyond its tolerance. Every other bench keeps ngspice's floor. Only offset_dc and dac_mismatch skip Newton's method. offset_dc's three operating points matched the earlier transient's figures within 1 uV over 30 samples at ss_cold, and dac_mismatch's worst DNL moved by at most 0.004 LSB a sample there. phase_a keeps a 5 ns step and starts from the operating point of the following buffer instead of 10 us of power-up, and its recovery matches the 2 ns figure within 2 ns at every corner. por takes 50 ns, at which that case released por_n at the end of the ramp, as at 10 and 20 ns, and channel_ramp keeps its clock from the start. READY's power-up peak has a bench of its own (powerup.sp) with a 5 ns step over the first 2 us. EN stays at 5 us, because READY came two cycles later with EN at 2 us; that cause was not looked into. por_levels keeps a 1 ns first step with at most 1 us.
+The charge floor of 1 pC (benches/lib/channel_step.spice) is set only in the four whole-channel transients with the logic (channel, offset_cal, channel_ramp, channel_sel). With the 50 ns print step it made them four to seven times cheaper, and every figure stayed within its tolerance but READY at ff_hot, whose release the clock quantises (UNAMUX sign-off cost, section 3). Every other bench keeps ngspice's floor. Only offset_dc and dac_mismatch skip Newton's method. offset_dc's three operating points matched the earlier transient's figures within 1 uV over 30 samples at ss_cold, and dac_mismatch's worst DNL moved by at most 0.004 LSB a sample there. phase_a keeps a 5 ns step and starts from the operating point of the following buffer instead of 10 us of power-up, and its recovery matches the 2 ns figure within 2 ns at every corner. por takes 50 ns, at which that case released por_n at the end of the ramp, as at 10 and 20 ns, and channel_ramp keeps its clock from the start. READY's power-up peak has a bench of its own (powerup.sp) with a 5 ns step over the first 2 us. EN stays at 5 us, because READY came two cycles later with EN at 2 us; that cause was not looked into. por_levels keeps a 1 ns first step with at most 1 us.
