@@ -70,7 +70,7 @@ The rows of the project's own are listed below in the same way.
 | reference_start_time, 1 us ramp | 5 us max | 0.87 us | ss_cold | schematic | met |
 | dac_start, EN to trim current within 0.5 % | 10 us max | 8.07 us | ss_cold | schematic | met |
 
-The OTA's own sign-off (`signoff/unamux_ota.toml`) has zero DRC errors in the kit's deck, an LVS match of 49 devices and 9 ports, phase margin 52.5 degrees and loop gain 68.6 dB at worst on the extracted OTA, LU.b reach 6.7 um (20 um max) and a wide-metal margin of 1.08 um, all from the same CI run. Its planted fault (two input wells merged) fails LVS. Phase margin before and after extraction is given below. The extracted figures are from the CI run, and the schematic ones from the same loop bench run with `signoff sim signoff/unamux_ota.toml loop --schematic` on the same design.
+The OTA's own sign-off (`signoff/unamux_ota.toml`) has zero DRC errors in the kit's deck, an LVS match of 49 devices and 9 ports, phase margin 52.5 degrees and loop gain 68.6 dB at worst on the extracted OTA, LU.b reach 6.7 um (20 um max) and a wide-metal margin of 1.08 um, all from the same CI run. Its planted fault (two input wells merged) fails LVS. Phase margin before and after extraction is given below. The extracted figures are from the CI run, and the schematic ones from `signoff sim signoff/unamux_ota.toml loop --schematic` on the same commit, 64eccd7.
 
 | Corner | Load | Schematic (deg) | Extracted (deg) |
 |--------|------|----------------:|----------------:|
