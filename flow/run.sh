@@ -6,7 +6,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-work=$root/build/flow
+work=${1:-$root/build/flow}
 threads=${FLOW_THREADS:-2}
 
 # Results of an earlier run are never reused.

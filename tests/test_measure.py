@@ -635,3 +635,62 @@ def test_channel_ramp_missing_column_fails(tmp_path):
     del run["i(vsrc3)"]
     write(tmp_path / "channel_ramp.dat", run)
     assert measure.main(["channel_ramp", str(tmp_path), "--vdd", "1.2"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Routed logic's current after READY
+# ----------------------------------------------------------------------------
+
+def idle_run(leak=30e-9, rise_charge=0.6e-12, fall_charge=0.2e-12, stop=3.3e-6, first=0.25e-6):
+    """A 1 MHz clock rising at first plus whole microseconds, EN and READY high, and supply charge drawn
+    1 ns after each edge."""
+    near_edges = (np.arange(first, stop, 0.5e-6)[:, None] + np.linspace(-1e-9, 3e-9, 41)[None, :]).ravel()
+    time = np.unique(np.concatenate([np.arange(0, stop, 5e-9), near_edges]))
+    time = time[time < stop]
+    clock = ((time - first) % 1e-6 < 0.5e-6) & (time >= first)
+    current = np.full_like(time, leak)
+    width = 0.3e-9
+    for index, edge in enumerate(np.arange(first, stop, 0.5e-6)):
+        charge = rise_charge if index % 2 == 0 else fall_charge
+        current += charge / (width * math.sqrt(2 * math.pi)) * np.exp(-0.5 * ((time - edge - 1e-9) / width) ** 2)
+    return {"time": time, "v(en)": np.full_like(time, VDD), "v(clk)": np.where(clock, VDD, 0.0),
+            "v(ready)": np.full_like(time, VDD), "i(vlogic)": -current}
+
+
+def test_logic_idle_known_answer(tmp_path):
+    figures = measure.logic_idle_figures(measure.read_wrdata(write(tmp_path / "l.dat", idle_run()), ()), VDD)
+    assert figures["idd_ua"] == pytest.approx(0.03 + 0.6 + 0.2, rel=1e-3)
+    assert figures["window_us"] == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.6e-12, 0.1e-12), (0.1e-12, 0.6e-12)])
+def test_logic_idle_counts_both_edges(tmp_path, rise, fall):
+    run = idle_run(leak=0.0, rise_charge=rise, fall_charge=fall)
+    figures = measure.logic_idle_figures(measure.read_wrdata(write(tmp_path / "l.dat", run), ()), VDD)
+    assert figures["idd_ua"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_logic_idle_skips_the_first_period(tmp_path):
+    run = idle_run(leak=0.0)
+    early = run["time"] < 1.0e-6
+    run["i(vlogic)"][early] *= 5
+    figures = measure.logic_idle_figures(measure.read_wrdata(write(tmp_path / "l.dat", run), ()), VDD)
+    assert figures["idd_ua"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_logic_idle_ready_low_or_short_run_fails(tmp_path):
+    run = idle_run()
+    run["v(ready)"][run["time"] > 2e-6] = 0.0
+    with pytest.raises(measure.MeasureError, match="v\\(ready\\) is low"):
+        measure.logic_idle_figures(measure.read_wrdata(write(tmp_path / "a.dat", run), ()), VDD)
+    with pytest.raises(measure.MeasureError, match="rising CLK edges"):
+        measure.logic_idle_figures(measure.read_wrdata(write(tmp_path / "b.dat", idle_run(stop=2.6e-6)), ()), VDD)
+
+
+def test_logic_idle_missing_column_fails(tmp_path):
+    run = idle_run()
+    write(tmp_path / "logic_current.dat", run)
+    assert measure.main(["logic_current", str(tmp_path), "--vdd", "1.2"]) == 0
+    del run["i(vlogic)"]
+    write(tmp_path / "logic_current.dat", run)
+    assert measure.main(["logic_current", str(tmp_path), "--vdd", "1.2"]) == 1

@@ -122,6 +122,16 @@ def average(time, value, start, stop):
     return float(np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
+def mean_over(time, value, start, stop):
+    """Integral of value from start to stop over that span, with both ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"{start:g} to {stop:g} s does not lie within the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
 def worst(figures):
     """Largest magnitude of a mapping of named figures, with its name."""
     if not figures:
@@ -263,6 +273,30 @@ def offset_cal_figures(columns, vdd, margin=0.05e-6, settle=3e-6):
     moment = time[-1] - margin
     error = value_at(time, columns["v(out)"], moment) - value_at(time, columns["v(src)"], moment)
     return {"offset_mv": abs(error) * 1e3, "signed_mv": error * 1e3, "ready_us": (ready - enable) * 1e6}
+
+
+def logic_idle_figures(columns, vdd, skip=1, periods=2):
+    """Supply current of the routed logic with READY high, over whole clock periods.
+
+    The window runs from a quarter period before one rising edge to a quarter
+    period before another, so each edge's charge falls wholly inside or outside.
+    """
+    time = columns["time"]
+    half = vdd / 2
+    for name in ("v(en)", "v(ready)"):
+        if np.any(columns[name] < half):
+            raise MeasureError(f"{name} is low during the run")
+    rises = np.array(crossings(time, columns["v(clk)"], half))
+    if len(rises) < skip + periods + 1:
+        raise MeasureError(f"{len(rises)} rising CLK edges, {skip + periods + 1} needed")
+    period = float(np.median(np.diff(rises)))
+    spans = np.diff(rises[skip:skip + periods + 1])
+    if np.any(np.abs(spans - period) > 0.01 * period):
+        raise MeasureError("CLK is not periodic")
+    start = rises[skip] - period / 4
+    stop = rises[skip + periods] - period / 4
+    idd = -mean_over(time, columns["i(vlogic)"], start, stop)
+    return {"idd_ua": idd * 1e6, "window_us": (stop - start) * 1e6}
 
 
 RAMP_OFF_CHANNELS = (0, 1, 2, 3, 5, 6, 7)
@@ -614,6 +648,7 @@ BENCHES = {
     "channel_ramp": (channel_ramp_figures, {"": ("channel_ramp.dat", ("v(vdd)", "v(vddio)", "v(ready)", "v(out)", "v(src4)",
                                                   *(f"i(vsrc{channel})" for channel in RAMP_OFF_CHANNELS)), "tran")}),
     "channel_sel": (channel_sel_figures, {"": ("channel_sel.dat", ("v(en)", "v(ready)", "v(out)", "v(src7)"), "tran")}),
+    "logic_current": (logic_idle_figures, {"": ("logic_current.dat", ("v(en)", "v(clk)", "v(ready)", "i(vlogic)"), "tran")}),
     "offset_cal": (offset_cal_figures, {"": ("offset_cal.dat", ("v(en)", "v(ready)", "v(out)", "v(src)"), "tran")}),
     "loop": (loop_figures, {**{value: (f"loop{index}", ("tre", "tim"), "ac") for index, value in enumerate(LOOP_INPUTS)},
                             **{("op", value): (f"loop_op{index}", ("op_error",), "op")

@@ -4,7 +4,7 @@
 
 The calibration logic `unamux_cal` is taken through the stock OpenROAD flow (ORFS) on the ihp-sg13g2 platform, from the same SystemVerilog file that the benches simulate. Yosys reads it with its built-in slang frontend. The cosimulation wrapper is not part of the flow.
 
-`flow/run.sh` removes build/flow, runs the flow's `finish` and `drc` targets there on two threads, and then prints the figures that `tools/flow_report.py` reads from the reports. It fails when any flow step fails or a report cannot be read. `make flow` runs the same script, and signoff runs it as the command bench `flow`.
+`flow/run.sh` removes build/flow (or the folder given as its argument), runs the flow's `finish` and `drc` targets there on two threads, and then prints the figures that `tools/flow_report.py` reads from the reports. It fails when any flow step fails or a report cannot be read. `make flow` runs the same script, and signoff runs it as the command bench `flow`. The bench `logic_current` runs it again in its own folder and simulates the routed netlist on transistors (section 6).
 
 ## 2 Timing constraints
 
