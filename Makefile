@@ -40,21 +40,33 @@ $(DEPS): requirements.txt
 
 BENCH   := $(BUILD)/rtl/unamux_cal_tb.vvp
 
+# The clock gate is the kit's cell, simulated with the kit's own model. Only
+# its module is taken from the library, whose other cells hold specify blocks
+# that Icarus does not read.
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+GATE_MODEL  := $(BUILD)/rtl/sg13g2_lgcp_1.v
+CELL_MODELS := $(GATE_MODEL) $(KIT_VERILOG)/sg13g2_udp.v
+
 .PHONY: logic
 
 rtl: $(COSIM) $(RESET) $(BENCH)
 
-$(COSIM): rtl/unamux_cal_cosim.sv $(RTL)
+$(GATE_MODEL): $(KIT_VERILOG)/sg13g2_stdcell.v
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	{ echo '`timescale 1ns/10ps'; awk '/^module sg13g2_lgcp_1 /,/^endmodule/' $<; } > $@.part
+	grep -q '^endmodule' $@.part && mv $@.part $@
 
-$(RESET): tb/unamux_cal_reset_tb.sv $(RTL)
+$(COSIM): rtl/unamux_cal_cosim.sv $(RTL) $(CELL_MODELS)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s unamux_cal_cosim -o $@ $^
 
-$(BENCH): tb/unamux_cal_tb.sv $(RTL)
+$(RESET): tb/unamux_cal_reset_tb.sv $(RTL) $(CELL_MODELS)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s unamux_cal_reset_tb -o $@ $^
+
+$(BENCH): tb/unamux_cal_tb.sv $(RTL) $(CELL_MODELS)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s unamux_cal_tb -o $@ $^
 
 logic-reset: $(RESET)
 	@vvp -n $(RESET)

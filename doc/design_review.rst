@@ -289,8 +289,9 @@ The same review asked for the repairs below. Each is covered as listed.
 
 The channel as built, with the OTA drawn, the model, the logic's bench and
 flow and the datasheet (commit e63aebb), was reviewed by reading it and by
-short runs outside the project. The finding below is repaired. Its other
-findings (F1 to F7) are not repaired yet.
+short runs outside the project. The finding N1 below is repaired, and F10
+from the review of the sign-off of f5c4b61. The other findings (F1 to F7)
+are not repaired yet.
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +313,10 @@ findings (F1 to F7) are not repaired yet.
      - ``make channel`` as the first command on a fresh clone of c494313,
        and ``.ci/run`` (``make check``) on a fresh clone of 64eccd7, each
        with pytest and gdstk removed first
+   * - F10
+     - The core current row counts no logic; the routed logic, clocked
+       after READY, drew 0.975 uA at tt, 17.93 uA in all.
+     - serious
+     - Registers clock-gated outside RUN (sg13g2_lgcp_1): 0.046 uA,
+       17.00 uA in all.
+     - logic_current row; core_current_with_logic_ua goal

@@ -37,6 +37,26 @@ module unamux_cal #(
     } state_t;
 
     // ------------------------------------------------------------------------
+    // Clock gate
+    // ------------------------------------------------------------------------
+    // The kit's gating cell stops every register once READY is high, after
+    // the falling edge that follows the rising edge into RUN. EN low and the
+    // power-on reset clear the state asynchronously, which opens the gate for
+    // the next calibration.
+
+    state_t state;
+    logic   running;
+    logic   gclk;
+
+    assign running = (state != RUN);
+
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK (gclk),
+        .CLK  (clk),
+        .GATE (running)
+    );
+
+    // ------------------------------------------------------------------------
     // Reset: asserted at once, released on a clock edge
     // ------------------------------------------------------------------------
 
@@ -46,7 +66,7 @@ module unamux_cal #(
 
     assign arst_n = en & por_n;
 
-    always_ff @(posedge clk or negedge arst_n) begin
+    always_ff @(posedge gclk or negedge arst_n) begin
         if (!arst_n) sync <= 2'b00;
         else         sync <= {sync[0], 1'b1};
     end
@@ -57,7 +77,7 @@ module unamux_cal #(
     // Sequencer
     // ------------------------------------------------------------------------
 
-    state_t                state, state_next;
+    state_t                state_next;
     logic [COUNT_BITS-1:0] count, count_next;
     logic [2:0]            bit_index, bit_next;
     logic [2:0]            sel_held, sel_next;
@@ -117,7 +137,7 @@ module unamux_cal #(
         endcase
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= START;
             count     <= '0;
@@ -146,7 +166,7 @@ module unamux_cal #(
 
     assign bits_next = (state_next == BITS);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             active      <= 1'b0;
             closed_rise <= 1'b0;
@@ -162,7 +182,7 @@ module unamux_cal #(
         end
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(negedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             closed_fall <= 1'b0;
             strobe_fall <= 1'b0;

@@ -29,7 +29,7 @@ The datasheet (doc/datasheet.md) gives the channel's figures over the three corn
 | settle, 0.25 to 0.9 V and back, 1 mV, 2 pF, 20 kOhm | 5 us max | 2.13 us | ss_cold | extracted | met |
 | phase_margin, 1 and 3 pF, inputs 0.25, 0.6, 0.9 V | 50 deg min | 52.5 deg | ff_hot, 3 pF | extracted | met |
 | ready, EN to calibrated output within 1 mV | 40 us max | 36.5 us | ss_cold | extracted | met |
-| core_current after calibration | 18 uA max | 17.0 uA | tt | extracted | met |
+| core_current after calibration, channel with its logic in Icarus | 18 uA max | 16.96 uA | tt | extracted | met |
 | off_channels, seven at the opposite rail, 105 C | 0.5 mV max | 0.0016 mV | ff_hot | extracted | met |
 | noise, 10 Hz to 100 kHz, from .noise (stretch) | 80 uVrms max | 79.0 uVrms | ss_cold | extracted | met |
 | reference_start, 1 and 100 us ramps | 0.98 to 1.02 | 1.000 | every corner | schematic | met |
@@ -45,6 +45,8 @@ The datasheet (doc/datasheet.md) gives the channel's figures over the three corn
 
 The drift row is a stretch row and gates nothing. It is missed because the trim step falls by 15 % from -20 to 105 C (doc/failures/unamux_dac_drift.md), and no attempt at it is recorded. The flow's violation count leaves out the 15 chip-level density and coverage items of the kit's KLayout deck, which a block alone always breaks, and prints them in a note (flow/README.md).
 
+The core_current row reads the channel bench, in which the logic runs in Icarus and draws no current. The routed logic on the kit's extracted cells, with its registers clock-gated once READY is high, draws 0.046 uA after READY with CLK running (logic_current), and a goal of the project's own holds the sum of the two to the same 18 uA.
+
 The rows of the project's own are listed below in the same way.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
@@ -52,6 +54,8 @@ The rows of the project's own are listed below in the same way.
 | phase_a_recovery, OUT from a rail to 0.1 mV, comparator loaded | 2 us max | 1.90 us | ss_cold | extracted | met |
 | loop_operating_point, noise_operating_point, abs(OUT - IN) at the .ac and .noise point | 20 mV max | 1.53 mV | ff_hot | extracted | met |
 | ready_powerup, READY during a 1 us supply ramp | 0.1 V max | 0.019 V | ss_cold | extracted | met |
+| logic_current, routed logic after READY, CLK at 1 MHz (reported) | none | 0.046 uA | tt | routed logic, extracted kit cells | reported |
+| core_current_with_logic_ua (goal), core_current plus logic_current | 18 uA max | 17.00 uA | tt | extracted and routed logic | met |
 | en_ramp_ready, READY after both supplies are in range, EN on VDD, VDDIO last | 0 us min | 12.5 us | ss_cold | extracted | met |
 | en_ramp_error, abs(OUT - IN) from READY on, same run | 1 mV max | 0.107 mV | ss_cold | extracted | met |
 | io_first_ready, io_first_error, VDDIO first, VDD over 100 us | 0 us min, 1 mV max | 42.5 us, 0.102 mV | tt | extracted | met |
@@ -145,7 +149,7 @@ The selected channel must stay within 0.25 to 0.9 V from EN rising to READY, bec
 | model/ | the model of offset, gain error, leakage and noise, run as a command bench |
 | flow/ | the OpenROAD flow's configuration and run script for the calibration logic |
 | benches/ | ngspice decks, one a row group; benches/lib holds their fixtures; benches/crossings.toml the crossing corners |
-| tools/ | gm/ID tables over VBS (gmid.py), bench figures (measure.py), the kit rules measured on the GDS (kit_rules.py), the flow's report reader (flow_report.py), the datasheet's curves (plot_curves.py), the comparison of two sign-off runs (compare_runs.py), generators of the typed arrays |
+| tools/ | gm/ID tables over VBS (gmid.py), bench figures (measure.py), the kit rules measured on the GDS (kit_rules.py), the flow's report reader (flow_report.py), the routed logic typed onto SPICE (routed_logic.py) and its current bench (logic_current.py), the datasheet's curves (plot_curves.py), the comparison of two sign-off runs (compare_runs.py), generators of the typed arrays |
 | signoff/ | the two sign-off configurations, their parts, the copy of the locked limits, the pending list |
 | tests/ | pytest for the tools, tests/cases, and deliberate fault patches in tests/faults |
 | doc/ | datasheet, design review, design failure notes, crossing runs, sign-off cost, layout plot, curves in doc/plots, the figures of sign-off runs in doc/runs |

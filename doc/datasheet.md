@@ -1,6 +1,6 @@
 # UNAMUX datasheet
 
-UNAMUX is an eight-input analog monitor multiplexer with a self-calibrating unity-gain buffer, for the always-on telemetry domain of a processor or accelerator die on IHP SG13G2. It routes supply taps and thermal-diode voltages to a shared housekeeping ADC. The buffer trims its own offset below 1 mV at every enable and draws 17 uA from the core supply.
+UNAMUX is an eight-input analog monitor multiplexer with a self-calibrating unity-gain buffer, for the always-on telemetry domain of a processor or accelerator die on IHP SG13G2. It routes supply taps and thermal-diode voltages to a shared housekeeping ADC. The buffer trims its own offset below 1 mV at every enable, and the whole IP draws 17.0 uA from the core supply once calibrated, its logic included.
 
 The buffer's input pair is bulk-driven. Two sg13_lv pMOS, each in its own n-well, take the signal on their wells while their gates sit at a bias that follows a replica of the fold node. This gives an input range of 0.25 to 0.9 V on a 1.08 V supply without a complementary pair. Because gmb is only 0.12 to 0.15 of gm in this kit, every input-referred figure (offset, noise and the trim step) is referred through gm/gmb, and the OTA was sized from gmb/ID tables over VBS.
 
@@ -31,7 +31,7 @@ The blocks are listed below. Each is one hand-written SPICE subcircuit in cells/
 | unamux_ota | bulk-driven pMOS pair of 4 x 120 um2 in four wells (ABBA), gate bias from a fold-node replica, folded self-cascode nMOS sinks, degenerated pMOS mirror, pMOS common-source second stage with a self-cascode sink, Cc 0.83 pF (cap_cmim) with Rz 33 kOhm (rsil) and a lift switch |
 | unamux_dac | 7-bit binary current-steering DAC of 128 pMOS units of 15 um2 into the two fold nodes, and a half-LSB cell of one unit on only while comparing |
 | unamux_comp | StrongARM comparator with SR latch, coupling capacitor C_AC of 0.2 pF reset to a sampled VMID, VMID divider on rhigh switched on only during calibration |
-| unamux_cal | calibration sequencer and SAR in SystemVerilog, run in ngspice through d_cosim behind the kit's buffers |
+| unamux_cal | calibration sequencer and SAR in SystemVerilog, its registers clocked through the kit's clock-gating cell, run in ngspice through d_cosim behind the kit's buffers |
 
 In normal use S_FB closes the loop and S_SHORT is open. During calibration the OTA's inverting input is moved from OUT to MUXO, so both inputs sit on the selected channel. The OTA then runs open loop with Cc lifted, and the comparator reads the change of OUT through C_AC, so its own offset is divided by the OTA's gain in that phase.
 
@@ -49,7 +49,7 @@ The events within one bit are listed below, from the bit's first rising edge.
 | 3.5 us | falling | comparator strobed, bit cleared if OUT rose, S_SHORT opens |
 | 4.0 us | rising | next bit: S_FB closes |
 
-The half-LSB cell is on for the whole of the bits, so the search rounds to the nearest code. SEL is captured when the bits start and applied again from the final step on, so OUT settles on the channel selected at READY. S_SHORT opens on the strobe's own edge, because the comparator decides in about 1.2 ns and the switch's level shifter takes about 3 ns to move.
+The half-LSB cell is on for the whole of the bits, so the search rounds to the nearest code. SEL is captured when the bits start and applied again from the final step on, so OUT settles on the channel selected at READY. Once READY is high the kit's clock-gating cell (sg13g2_lgcp_1) holds the clock of every register low, after the falling edge that follows READY's rising edge. EN low or the power-on reset clears the registers at once and so opens the gate for the next calibration. S_SHORT opens on the strobe's own edge, because the comparator decides in about 1.2 ns and the switch's level shifter takes about 3 ns to move.
 
 ## 3 Ports
 
@@ -97,7 +97,9 @@ The table below gives each figure as its least, typical (tt) and greatest value 
 | Settling to 1 mV | channel switch 0.25 to 0.9 V and back, 20 kOhm, 2 pF | 0.77 | 1.36 | 2.13 | 5 max | us | extracted |
 | Phase margin | 1 and 3 pF, inputs 0.25, 0.6 and 0.9 V | 52.5 | 63.7 | 82.7 | 50 min | deg | extracted |
 | EN to READY, OUT within 1 mV | 1 MHz clock, supplies settled | 35.5 | 35.5 | 36.5 | 40 max | us | extracted |
-| Core current after calibration | 1.2 V, 27 C | | 17.0 | | 18 max | uA | extracted |
+| Core current after calibration, channel | 1.2 V, 27 C, logic in Icarus | | 16.96 | | 18 max | uA | extracted |
+| Core current after READY, routed logic | 1.2 V, 27 C, CLK 1 MHz | | 0.046 | | reported | uA | routed logic, extracted kit cells |
+| Core current after calibration, sum of the two | 1.2 V, 27 C | | 17.00 | | 18 max | uA | extracted and routed logic |
 | Error from seven off channels | opposite rail, 105 C | 0.0002 | 0.0005 | 0.0016 | 0.5 max | mV | extracted |
 | Output noise, 10 Hz to 100 kHz | .noise, noiseless sources, 2 pF | 60.1 | 71.3 | 79.0 | 80 max (stretch) | uVrms | extracted |
 | Reference start | supply ramps of 1 and 100 us, current over its on-state value | 1.00 | 1.00 | 1.00 | 0.98 to 1.02 | | schematic |
@@ -108,7 +110,7 @@ The table below gives each figure as its least, typical (tt) and greatest value 
 | DAC start | EN to trim current within 0.5 % | 5.8 | 7.1 | 8.1 | 10 max | us | schematic |
 | Current between inputs, VDD off | VDDIO up in 1 or 100 us, 0.9 V against 0.25 V | 5.6 | 6.0 | 6.3 | 20 max | pA | schematic |
 
-The offset after calibration is taken at 0.6 V over three fixed mismatch seeds at each corner, as abs(OUT - IN). The error of a channel is abs(OUT - IN) on each of the eight channels after one calibration on 0.6 V. Noise is estimated from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The core current is given in two parts. The channel bench runs the logic in Icarus, where it draws nothing, so its figure holds the analog core and the logic's pin buffers. The routed logic's own current comes from its routed netlist on the kit's cells extracted from their layout, with the flow's wire capacitance, over two CLK periods at 1 MHz after READY (logic_current bench). It is the clock-gating cell's clock input and the leakage. The offset after calibration is taken at 0.6 V over three fixed mismatch seeds at each corner, as abs(OUT - IN). The error of a channel is abs(OUT - IN) on each of the eight channels after one calibration on 0.6 V. Noise is estimated from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## 6 Timing
 
@@ -122,7 +124,7 @@ The timing of the control pins is listed below.
 | SEL capture for calibration | 5th rising edge of CLK after EN | logic bench |
 | SEL after READY to OUT within 1 mV | 2.13 us at worst (settling row) | settle row, extracted |
 | READY with EN tied to VDD, VDDIO last | rises only once both supplies are in range (12.5 us after VDDIO at ss_cold) | en_ramp_ready row, extracted |
-| CLK after READY | may stop; EN low still resets the logic | logic bench |
+| CLK after READY | may stop or run; the registers take no edge while READY is high, and EN low still resets the logic | logic bench, logic_current bench |
 
 ## 7 Rules of use
 
@@ -130,17 +132,18 @@ The selected channel must stay within 0.25 to 0.9 V from EN rising to READY, bec
 
 ## 8 Calibration logic
 
-The logic's figures are listed below. The self-checking testbench drives `unamux_cal` against a reference model of the sequence and the search, with a comparator of seeded offset deciding each trial over 71 searches, and checks every output at every half clock cycle. The reset test starts from unknown state with EN high in Icarus. The flow takes the same RTL through the kit's stock OpenROAD flow with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate.
+The logic's figures are listed below. The self-checking testbench drives `unamux_cal` against a reference model of the sequence and the search, with a comparator of seeded offset deciding each trial over 71 searches, and checks every output at every half clock cycle. The reset test starts from unknown state with EN high in Icarus. Both simulate the clock-gating cell with the kit's own Verilog model. The flow takes the same RTL through the kit's stock OpenROAD flow with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate, and times the gating cell's enable against CLK. The logic's current is simulated on its routed netlist, typed onto the kit's cells extracted from their layout, from the state that the same netlist reaches after READY in Icarus (on the 36th rising edge there too).
 
 | Figure | Value | Limit | From |
 |--------|-------|-------|------|
 | Failed checks of the self-checking testbench | 0 (5922 output comparisons) | 0 max (logic_bench) | Icarus |
 | Outputs unknown after reset from unknown state | 0 | 0 max (logic_reset) | Icarus |
 | Rising CLK edges from EN to READY | 36 | 40 max (plan) | Icarus |
-| Worst setup slack, slow and fast corners, 5 % derate | 98.24 ns | 0 min (flow_setup) | OpenROAD flow |
-| Worst hold slack, slow and fast corners, 5 % derate | 0.109 ns | 0 min (flow_hold) | OpenROAD flow |
+| Worst setup slack, slow and fast corners, 5 % derate | 98.17 ns | 0 min (flow_setup) | OpenROAD flow |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.123 ns | 0 min (flow_hold) | OpenROAD flow |
 | Router DRC, antenna, slew, capacitance, fanout and KLayout violations | 0 | 0 max (flow_violations) | OpenROAD flow |
-| Cells after routing, fillers left out | 239, with 30 flip-flops | | OpenROAD flow |
+| Cells after routing, fillers left out | 235, with 30 flip-flops and one clock-gating cell | | OpenROAD flow |
+| Supply current after READY, CLK at 1 MHz, tt | 0.046 uA | reported (logic_current) | routed netlist on extracted kit cells |
 
 The flow's KLayout deck also reports 15 global density and coverage items (AFil, GFil, metal density and fill coverage). They are judged on the filled chip, so they are left out of the violation count and printed in a note.
 
@@ -179,7 +182,7 @@ The OTA is drawn by a gdstk script from the kit's PCells, with its input wells i
 | Part | Area | From |
 |------|------|------|
 | OTA, bounding box of the drawing | 15742 um2 (202.6 x 77.7 um) | ota_area row, drawn layout |
-| Calibration logic, routed die | 9732 um2 (98.65 x 98.65 um), core 3832 um2, cells 3188 um2 | OpenROAD flow |
+| Calibration logic, routed die | 9724 um2 (98.61 x 98.61 um), core 3803 um2, cells 3177 um2 | OpenROAD flow |
 | Switches, bias, DAC, comparator | not drawn | |
 
 ![OTA layout](unamux_ota_layout.png)

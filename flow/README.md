@@ -21,6 +21,8 @@ The port budgets are listed below.
 
 Every input is driven by an sg13g2_buf_4 and every output carries 10 fF. The fanout limit is 8 and the clock uncertainty is 0.2 ns for setup and 0.05 ns for hold.
 
+Every register takes its clock from the kit's clock-gating cell sg13g2_lgcp_1, which the RTL instantiates. The clock propagates through the cell, and the tree is built after it. OpenSTA checks the cell's enable against the rising CLK edge with the setup and hold of the cell's Liberty, as a clock-gating check in the path group clk, so the corner slacks of section 5 include it. The platform lists the cell as dont_use, which keeps synthesis and repair from adding one and leaves the instantiated cell in place.
+
 ## 3 Flow settings
 
 The main settings are listed below.
@@ -55,28 +57,32 @@ The KLayout deck also checks global density and 800 um window coverage (AFil, GF
 
 ## 5 Results
 
-The figures below come from `signoff sim signoff/unamux.toml flow`, and the CI run of commit 3f2cce7 gave the same slacks and violations.
+The figures below come from `bash flow/run.sh`, the flow bench's command, on the RTL with the clock-gating cell.
 
 | Corner | Worst setup slack | Worst hold slack |
 |--------|-------------------|------------------|
-| slow   | 98.243 ns         | 0.335 ns         |
-| fast   | 99.191 ns         | 0.109 ns         |
+| slow   | 98.165 ns         | 0.377 ns         |
+| fast   | 99.163 ns         | 0.123 ns         |
 
-The worst setup path ends at sw_on[7], launched on a rising edge and checked against the 100 ns budget to the next falling edge. The worst hold path ends at code[5] at the fast corner, repaired to the 0.1 ns margin.
+The worst setup path is the 100 ns bound from por_n to the reset of closed_fall. The worst hold path ends at code[0] at the fast corner. The gating cell's enable has 997.65 ns of setup slack and 1.08 ns of hold slack at the slow corner.
 
 The layout of the same run is summarised below.
 
 | Item                                   | Value |
 |----------------------------------------|-------|
-| Cells after synthesis                  | 192, of which 30 flip-flops |
-| Cells after routing, fillers excluded  | 239, with 10 clock buffers, 4 clock inverters and 36 port and repair buffers |
-| Filler cells                           | 127 |
-| Die                                    | 98.65 x 98.65 um (9732 um2) |
-| Core                                   | 63.36 x 60.48 um, 83 % filled by cells |
+| Cells after synthesis                  | 188, of which 30 flip-flops and one clock-gating cell |
+| Cells after routing, fillers excluded  | 235, with 10 clock buffers, 4 clock inverters and 35 port and repair buffers |
+| Filler cells                           | 142 |
+| Die                                    | 98.61 x 98.61 um (9724 um2) |
+| Core                                   | 62.88 x 60.48 um, 84 % filled by cells |
 | Router DRC, antenna, electrical, KLayout | 0, 0, 0, 0 |
 | Chip-level density markers (not counted) | 15 |
-| Flow run time                          | 57 s on two threads |
+| Flow run time                          | 62 s on two threads |
 
-## 6 Not covered
+## 6 Routed netlist on transistors
+
+The bench `logic_current` (`tools/logic_current.py`) runs the flow in its own folder and types 6_final.v onto the kit's cells, which `signoff extract` takes from the kit's layout with the capacitance of their wiring. Each net gets its total capacitance from 6_final.spef as one capacitor to VSS (`tools/routed_logic.py`). The same netlist runs in Icarus on the kit's cell models until READY, and every register's state 1.75 us after READY, with CLK low, is set on transistors from a template of that register cell's inner nodes. The deck (`benches/logic_current.sp`) then runs 3.3 us at the sign-off's tt corner with CLK at 1 MHz from a kit buffer, reads the supply current over two whole periods, and fails if any register has left its state. At tt the gated logic draws 0.046 uA, and the same logic clocked after READY drew 0.975 uA.
+
+## 7 Not covered
 
 The flow's own `make lvs` fails as installed and is not run. The layout is timed by the flow itself (OpenRCX parasitics, both corners in one session). signoff has no configuration of kind block for this logic, so it neither re-times the layout nor runs its own DRC and LVS on it.
