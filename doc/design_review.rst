@@ -290,7 +290,7 @@ The same review asked for the repairs below. Each is covered as listed.
 The channel as built, with the OTA drawn, the model, the logic's bench and
 flow and the datasheet (commit e63aebb), was reviewed by reading it and by
 short runs outside the project. The finding N1 below is repaired, and F10
-from the review of the sign-off of f5c4b61. The other findings (F1 to F7)
+and D1 from later reviews of the sign-off. The other findings (F1 to F7)
 are not repaired yet.
 
 .. list-table::
@@ -320,3 +320,10 @@ are not repaired yet.
      - Registers clock-gated outside RUN (sg13g2_lgcp_1): 0.046 uA,
        17.00 uA in all.
      - logic_current row; core_current_with_logic_ua goal
+   * - D1
+     - Conditions unstated: noise met only at 0.6 V input (87.0 uVrms at
+       0.9 V, ss_cold); ready taken with EN 4 us after the ramps;
+       en_ramp_ready from a 100 us VDDIO ramp.
+     - minor
+     - Conditions stated in the README and datasheet.
+     - documents only

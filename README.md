@@ -28,10 +28,10 @@ The datasheet (doc/datasheet.md) gives the channel's figures over the three corn
 | gain_error, 0.25 to 0.9 V | 0.6 % max | 0.048 % | ff_hot | extracted | met |
 | settle, 0.25 to 0.9 V and back, 1 mV, 2 pF, 20 kOhm | 5 us max | 2.13 us | ss_cold | extracted | met |
 | phase_margin, 1 and 3 pF, inputs 0.25, 0.6, 0.9 V | 50 deg min | 52.5 deg | ff_hot, 3 pF | extracted | met |
-| ready, EN to calibrated output within 1 mV | 40 us max | 36.5 us | ss_cold | extracted | met |
+| ready, EN to calibrated output within 1 mV, EN 4 us after 1 us supply ramps | 40 us max | 36.5 us | ss_cold | extracted | met |
 | core_current after calibration, channel with its logic in Icarus | 18 uA max | 16.96 uA | tt | extracted | met |
 | off_channels, seven at the opposite rail, 105 C | 0.5 mV max | 0.0016 mV | ff_hot | extracted | met |
-| noise, 10 Hz to 100 kHz, from .noise (stretch) | 80 uVrms max | 79.0 uVrms | ss_cold | extracted | met |
+| noise, 10 Hz to 100 kHz, from .noise, 0.6 V input (stretch) | 80 uVrms max | 79.0 uVrms | ss_cold | extracted | met |
 | reference_start, 1 and 100 us ramps | 0.98 to 1.02 | 1.000 | every corner | schematic | met |
 | ota_area, bounding box of the drawn OTA (reported) | none | 15742 um2 | layout | drawn | reported |
 | logic_reset, unknown outputs after reset in Icarus | 0 max | 0 | none | logic | met |
@@ -42,6 +42,10 @@ The datasheet (doc/datasheet.md) gives the channel's figures over the three corn
 | flow_setup, worst setup slack, slow and fast Liberty, 5 % derate | 0 ns min | 98.24 ns | slow | routed logic | met |
 | flow_hold, worst hold slack, same | 0 ns min | 0.109 ns | fast | routed logic | met |
 | flow_violations, router, antenna, electrical and KLayout | 0 max | 0 | none | routed logic | met |
+
+The noise bench holds the selected input at 0.6 V. At 0.9 V, the top of the rated input range, the same .noise analysis gave 87.0 uVrms at ss_cold and 79.4 uVrms at tt (`signoff sim` of a copy of the noise deck with its input at 0.9 V, on commit 6675a0d), so the noise stretch row is missed at 0.9 V input at ss_cold. The input-referred noise of the bulk-driven pair grows with the input level, because gmb falls as the wells rise above the common source.
+
+The ready row's figure comes from EN raised 4 us after both supplies reached their range. READY comes later when EN rises sooner after the supplies, because the power-on reset holds the logic until its VDD slope detector releases after the ramp. With EN tied to VDD, READY follows the reset's release by one whole calibration of 36 CLK cycles. After a fast VDDIO ramp it therefore comes up to about 36 us after VDDIO reaches its range. The en_ramp_ready figure of 12.5 us belongs to a VDDIO ramp of 100 us, during which the reset is released, so most of the calibration runs before VDDIO is in range.
 
 The drift row is a stretch row and gates nothing. It is missed because the trim step falls by 15 % from -20 to 105 C (doc/failures/unamux_dac_drift.md), and no attempt at it is recorded. The flow's violation count leaves out the 15 chip-level density and coverage items of the kit's KLayout deck, which a block alone always breaks, and prints them in a note (flow/README.md).
 
@@ -56,7 +60,7 @@ The rows of the project's own are listed below in the same way.
 | ready_powerup, READY during a 1 us supply ramp | 0.1 V max | 0.019 V | ss_cold | extracted | met |
 | logic_current, routed logic after READY, CLK at 1 MHz (reported) | none | 0.046 uA | tt | routed logic, extracted kit cells | reported |
 | core_current_with_logic_ua (goal), core_current plus logic_current | 18 uA max | 17.00 uA | tt | extracted and routed logic | met |
-| en_ramp_ready, READY after both supplies are in range, EN on VDD, VDDIO last | 0 us min | 12.5 us | ss_cold | extracted | met |
+| en_ramp_ready, READY after both supplies are in range, EN on VDD, VDDIO last over 100 us | 0 us min | 12.5 us | ss_cold | extracted | met |
 | en_ramp_error, abs(OUT - IN) from READY on, same run | 1 mV max | 0.107 mV | ss_cold | extracted | met |
 | io_first_ready, io_first_error, VDDIO first, VDD over 100 us | 0 us min, 1 mV max | 42.5 us, 0.102 mV | tt | extracted | met |
 | io_first_inputs, current out of an unselected source, VDD off | 20 pA max | 0.23 pA | tt | extracted | met |

@@ -96,12 +96,12 @@ The table below gives each figure as its least, typical (tt) and greatest value 
 | Gain error | 0.25 to 0.9 V, slope from 0.6 V | 0.007 | 0.023 | 0.048 | 0.6 max | % | extracted |
 | Settling to 1 mV | channel switch 0.25 to 0.9 V and back, 20 kOhm, 2 pF | 0.77 | 1.36 | 2.13 | 5 max | us | extracted |
 | Phase margin | 1 and 3 pF, inputs 0.25, 0.6 and 0.9 V | 52.5 | 63.7 | 82.7 | 50 min | deg | extracted |
-| EN to READY, OUT within 1 mV | 1 MHz clock, supplies settled | 35.5 | 35.5 | 36.5 | 40 max | us | extracted |
+| EN to READY, OUT within 1 mV | 1 MHz clock, EN 4 us after both supplies reach their range (1 us ramps) | 35.5 | 35.5 | 36.5 | 40 max | us | extracted |
 | Core current after calibration, channel | 1.2 V, 27 C, logic in Icarus | | 16.96 | | 18 max | uA | extracted |
 | Core current after READY, routed logic | 1.2 V, 27 C, CLK 1 MHz | | 0.046 | | reported | uA | routed logic, extracted kit cells |
 | Core current after calibration, sum of the two | 1.2 V, 27 C | | 17.00 | | 18 max | uA | extracted and routed logic |
 | Error from seven off channels | opposite rail, 105 C | 0.0002 | 0.0005 | 0.0016 | 0.5 max | mV | extracted |
-| Output noise, 10 Hz to 100 kHz | .noise, noiseless sources, 2 pF | 60.1 | 71.3 | 79.0 | 80 max (stretch) | uVrms | extracted |
+| Output noise, 10 Hz to 100 kHz | .noise, noiseless sources, 2 pF, 0.6 V input | 60.1 | 71.3 | 79.0 | 80 max (stretch) | uVrms | extracted |
 | Reference start | supply ramps of 1 and 100 us, current over its on-state value | 1.00 | 1.00 | 1.00 | 0.98 to 1.02 | | schematic |
 | Reference start time | 1 us ramp, to within 2 % | 0.55 | 0.69 | 0.87 | 5 max | us | schematic |
 | POR release, VDD | ramps of 1 and 100 us in both orders | 1.08 | 1.20 | 1.32 | 1.0 min | V | schematic |
@@ -110,7 +110,7 @@ The table below gives each figure as its least, typical (tt) and greatest value 
 | DAC start | EN to trim current within 0.5 % | 5.8 | 7.1 | 8.1 | 10 max | us | schematic |
 | Current between inputs, VDD off | VDDIO up in 1 or 100 us, 0.9 V against 0.25 V | 5.6 | 6.0 | 6.3 | 20 max | pA | schematic |
 
-The core current is given in two parts. The channel bench runs the logic in Icarus, where it draws nothing, so its figure holds the analog core and the logic's pin buffers. The routed logic's own current comes from its routed netlist on the kit's cells extracted from their layout, with the flow's wire capacitance, over two CLK periods at 1 MHz after READY (logic_current bench). It is the clock-gating cell's clock input and the leakage. The offset after calibration is taken at 0.6 V over three fixed mismatch seeds at each corner, as abs(OUT - IN). The error of a channel is abs(OUT - IN) on each of the eight channels after one calibration on 0.6 V. Noise is estimated from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The core current is given in two parts. The channel bench runs the logic in Icarus, where it draws nothing, so its figure holds the analog core and the logic's pin buffers. The routed logic's own current comes from its routed netlist on the kit's cells extracted from their layout, with the flow's wire capacitance, over two CLK periods at 1 MHz after READY (logic_current bench). It is the clock-gating cell's clock input and the leakage. READY comes later than the table gives when EN rises sooner after the supplies reach their range, because the power-on reset holds the logic until its VDD slope detector releases after the ramp. The offset after calibration is taken at 0.6 V over three fixed mismatch seeds at each corner, as abs(OUT - IN). The error of a channel is abs(OUT - IN) on each of the eight channels after one calibration on 0.6 V. Noise is estimated from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## 6 Timing
 
@@ -119,11 +119,11 @@ The timing of the control pins is listed below.
 | Parameter | Value | From |
 |-----------|-------|------|
 | EN rising to READY rising | 36 rising edges of CLK, 35.5 us at 1 MHz | logic bench, channel runs |
-| EN rising to OUT within 1 mV with READY high | 35.5 us (tt, ff_hot), 36.5 us (ss_cold); at ff_hot the power-on reset is released within 1 ns of a CLK edge, so READY comes at 35.5 or 36.5 us | ready row, extracted |
+| EN rising to OUT within 1 mV with READY high | 35.5 us (tt, ff_hot), 36.5 us (ss_cold), EN 4 us after 1 us supply ramps; at ff_hot the power-on reset is released within 1 ns of a CLK edge, so READY comes at 35.5 or 36.5 us | ready row, extracted |
 | EN falling, or POR, to READY falling and switches open | asynchronous, through the reset and the output buffers | logic bench with CLK stopped (RTL, no gate delays) |
 | SEL capture for calibration | 5th rising edge of CLK after EN | logic bench |
 | SEL after READY to OUT within 1 mV | 2.13 us at worst (settling row) | settle row, extracted |
-| READY with EN tied to VDD, VDDIO last | rises only once both supplies are in range (12.5 us after VDDIO at ss_cold) | en_ramp_ready row, extracted |
+| READY with EN tied to VDD, VDDIO last | rises only once both supplies are in range (12.5 us after VDDIO at ss_cold, VDDIO ramped over 100 us); it follows the power-on reset's release by one whole calibration of 36 CLK cycles, so after a fast VDDIO ramp it comes up to about 36 us after VDDIO | en_ramp_ready row, extracted |
 | CLK after READY | may stop or run; the registers take no edge while READY is high, and EN low still resets the logic | logic bench, logic_current bench |
 
 ## 7 Rules of use
@@ -170,7 +170,7 @@ The model's figures at each corner are listed below, beside the transistors' fig
 | Calibration yield within 1 mV (%) | 100 | 100 | 100 | reported (stretch) | |
 | Drift, trimmed at -20 C and held at 105 C, worst of 1000 draws (mV) | 2.30 | 2.27 | 2.35 | 1.5 max (stretch) | |
 | Trim step at -20 C and at 105 C (mV) | 0.291, 0.248 | 0.278, 0.239 | 0.317, 0.271 | | |
-| Output noise, 10 Hz to 100 kHz (uVrms) | 71.3 | 79.1 | 59.9 | 80 max (stretch) | 71.3, 79.0, 60.1 |
+| Output noise, 10 Hz to 100 kHz, 0.6 V input (uVrms) | 71.3 | 79.1 | 59.9 | 80 max (stretch) | 71.3, 79.0, 60.1 |
 | Error from seven off channels at the opposite rail, at the corner's temperature (uV) | 0.002 | 0.0001 | 1.2 | | 0.49, 0.16, 1.56, each at 105 C (off_channels) |
 
 The drift misses its stretch limit because the trim step falls by 15 % from -20 to 105 C, while the systematic offset moves by 0.65 mV. The DAC reference tracks the pair's gmb less closely than planned (failure note on the trim weight's drift).
@@ -189,7 +189,7 @@ The OTA is drawn by a gdstk script from the kit's PCells, with its input wells i
 
 ## 11 Figures not met
 
-The figures below are measured and not met. Each stands in the sign-off's pending list with its reason.
+The figures below are measured and not met. Each binding one stands in the sign-off's pending list with its reason, and the stretch rows gate nothing.
 
 | Row | Best figure | Limit | Where | Attempts | Record |
 |-----|-------------|-------|-------|----------|--------|
@@ -197,8 +197,9 @@ The figures below are measured and not met. Each stands in the sign-off's pendin
 | por_vddio at the crossings, VDDIO at POR release | 2.32 V | 2.5 V min | ff_hot_wcs crossing, schematic | three, none adopted (best 2.605 V) | failure note on the VDDIO level; doc/crossings.md |
 | crossing_loop_gain, loop gain | 61.5 dB | 66 dB min | ff_hot_low crossing, extracted | three, none adopted (best 65.4 dB) | failure note on the loop gain at ff_hot_low |
 | drift (stretch), offset drift from -20 to 105 C | 2.35 mV | 1.5 mV max | every corner, model | none | failure note on the trim weight's drift |
+| noise (stretch), output noise at 0.9 V input | 87.0 uVrms | 80 uVrms max | ss_cold, extracted | none at 0.9 V | README, section 1 |
 
-The DAC's DNL leaves the offset after calibration well inside its limit, because a DNL of 0.8 LSB is 0.22 mV at the input. The crossings are outside the sign-off's three corners and were run with `make crossings`.
+The noise row is met at the 0.6 V input of its bench and missed at 0.9 V, the top of the rated input range (87.0 uVrms at ss_cold and 79.4 uVrms at tt from the same .noise analysis), because the pair's gmb falls as its wells rise above the common source. The DAC's DNL leaves the offset after calibration well inside its limit, because a DNL of 0.8 LSB is 0.22 mV at the input. The crossings are outside the sign-off's three corners and were run with `make crossings`.
 
 ## 12 Curves
 
